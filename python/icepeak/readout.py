@@ -1,0 +1,68 @@
+# =============================================================================
+# readout.py  ADC samples and holds of one transient bench
+# =============================================================================
+"""Turn the bench waveforms into pedestal, held values and shaper peaks."""
+
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import waves
+
+
+@dataclass
+class Readout:
+    pedestal: float
+    held: list
+    holds: list
+    samples: list
+
+
+def read_samples(columns, vdd):
+    """ADC value at the end of each sample window (sample falls)."""
+    time = columns["time"]
+    ends = waves.falling_edges(time, columns["sample"], 0.5)
+    step = np.median(np.diff(time))
+    return [waves.value_at(time, columns["adc"], end - 2 * step) for end in ends]
+
+
+def readout(columns, vdd, events):
+    """Pedestal from the first sample; one held value for each event.
+
+    The first sample window must precede the first event. Every event must
+    raise hold exactly once, between it and the next event, and be followed
+    by one sample; otherwise the bench saw a hold it did not cause, or
+    missed one, and WaveError is raised.
+    """
+    time = columns["time"]
+    holds = waves.rising_edges(time, columns["hold"], vdd / 2)
+    ends = waves.falling_edges(time, columns["sample"], 0.5)
+    samples = read_samples(columns, vdd)
+    if not events:
+        raise waves.WaveError("no events")
+    if not ends or ends[0] >= events[0]:
+        raise waves.WaveError("no pedestal sample before the first event")
+    if len(holds) != len(events):
+        raise waves.WaveError(f"{len(holds)} holds for {len(events)} events")
+    bounds = list(events[1:]) + [time[-1]]
+    held = []
+    for event, hold, bound in zip(events, holds, bounds):
+        if not event < hold < bound:
+            raise waves.WaveError(f"hold at {hold:.4g} s does not belong to the event at {event:.4g} s")
+        after = [index for index, end in enumerate(ends) if hold < end < bound]
+        if len(after) != 1:
+            raise waves.WaveError(f"{len(after)} samples after the hold at {hold:.4g} s")
+        held.append(samples[after[0]] - samples[0])
+    return Readout(samples[0], held, holds, samples)
+
+
+def shaper_peaks(columns, events, baseline_before=1e-6):
+    """Shaper peak above its own baseline (just before each event)."""
+    time = columns["time"]
+    bounds = list(events[1:]) + [time[-1]]
+    peaks = []
+    for event, bound in zip(events, bounds):
+        base = waves.value_at(time, columns["shaper"], event - baseline_before)
+        _, top = waves.peak(time, columns["shaper"], event, bound)
+        peaks.append(top - base)
+    return peaks

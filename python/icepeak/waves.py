@@ -1,0 +1,86 @@
+# =============================================================================
+# waves.py  peaks, edges and held values from waveforms
+# =============================================================================
+"""Waveform measurements on sampled (time, value) arrays."""
+
+import numpy as np
+
+
+class WaveError(ValueError):
+    """A waveform that does not contain what the measurement needs."""
+
+
+def _check(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 3:
+        raise WaveError("time and value must be equal 1-D arrays of 3 points or more")
+    if not np.all(np.isfinite(time)) or not np.all(np.isfinite(value)):
+        raise WaveError("waveform holds a value that is not finite")
+    if np.any(np.diff(time) <= 0):
+        raise WaveError("time must rise")
+    return time, value
+
+
+def peak(time, value, start, stop):
+    """Largest value in [start, stop] and its time, refined by a parabola."""
+    time, value = _check(time, value)
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
+    if inside.size < 3:
+        raise WaveError(f"fewer than 3 points between {start} and {stop}")
+    index = inside[np.argmax(value[inside])]
+    if index in (inside[0], inside[-1]):
+        raise WaveError("the maximum sits at the edge of the window: no peak inside")
+    t0, t1, t2 = time[index - 1:index + 2]
+    y0, y1, y2 = value[index - 1:index + 2]
+    # parabola through three points, unequal spacing
+    denominator = (t0 - t1) * (t0 - t2) * (t1 - t2)
+    a = (t2 * (y1 - y0) + t1 * (y0 - y2) + t0 * (y2 - y1)) / denominator
+    b = (t2 * t2 * (y0 - y1) + t1 * t1 * (y2 - y0) + t0 * t0 * (y1 - y2)) / denominator
+    if a >= 0:
+        return float(time[index]), float(value[index])
+    vertex = -b / (2 * a)
+    if not t0 <= vertex <= t2:
+        return float(time[index]), float(value[index])
+    c = y1 - a * t1 * t1 - b * t1
+    return float(vertex), float(a * vertex * vertex + b * vertex + c)
+
+
+def value_at(time, value, when):
+    """Linear interpolation of the waveform at one time inside its span."""
+    time, value = _check(time, value)
+    if not time[0] <= when <= time[-1]:
+        raise WaveError(f"time {when} is outside the waveform")
+    return float(np.interp(when, time, value))
+
+
+def rising_edges(time, value, threshold):
+    """Times where the waveform crosses threshold upward, interpolated."""
+    time, value = _check(time, value)
+    above = value > threshold
+    indices = np.nonzero(~above[:-1] & above[1:])[0]
+    edges = []
+    for index in indices:
+        fraction = (threshold - value[index]) / (value[index + 1] - value[index])
+        edges.append(float(time[index] + fraction * (time[index + 1] - time[index])))
+    return edges
+
+
+def falling_edges(time, value, threshold):
+    """Times where the waveform crosses threshold downward."""
+    time, value = _check(time, value)
+    return rising_edges(time, -value, -threshold)
+
+
+def hold_error_ratio(held, peaks, floor_volts=1.5e-3, fraction=0.01):
+    """Worst |held - peak| over max(fraction * peak, floor) across the pulses."""
+    held = np.asarray(held, dtype=float)
+    peaks = np.asarray(peaks, dtype=float)
+    if held.size == 0 or held.shape != peaks.shape:
+        raise WaveError("held and peak lists must be equal and not empty")
+    if not np.all(np.isfinite(held)) or not np.all(np.isfinite(peaks)):
+        raise WaveError("a held or peak value is not finite")
+    if np.any(peaks <= 0):
+        raise WaveError("every peak must lie above the pedestal")
+    limit = np.maximum(fraction * peaks, floor_volts)
+    return float(np.max(np.abs(held - peaks) / limit))

@@ -1,0 +1,90 @@
+# =============================================================================
+# test_spice_loop.py  result parsing and loop-gain reduction
+# =============================================================================
+import math
+
+import numpy as np
+import pytest
+
+from icepeak import loop, spice
+
+
+def test_parse_figures_reads_named_values():
+    text = "noise\nenc_5us_e = 123.5\nother = 1\n"
+    assert spice.parse_figures(text, ["enc_5us_e"]) == {"enc_5us_e": 123.5}
+
+
+def test_parse_figures_fails_on_missing_or_garbled():
+    with pytest.raises(spice.SpiceError):
+        spice.parse_figures("enc = 1\n", ["enc", "gain"])
+    with pytest.raises(spice.SpiceError):
+        spice.parse_figures("enc = abc\n", ["enc"])
+    with pytest.raises(spice.SpiceError):
+        spice.parse_figures("enc = nan\n", ["enc"])
+    with pytest.raises(spice.SpiceError):
+        spice.parse_figures("enc = 1\nenc = 2\n", ["enc"])
+
+
+def test_read_columns_refuses_a_short_file(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 1\n")
+    with pytest.raises(spice.SpiceError):
+        spice.read_columns(path, ["a"])
+    with pytest.raises(spice.SpiceError):
+        spice.read_columns(tmp_path / "missing.txt", ["a"])
+
+
+def two_pole(frequency, dc_gain, pole1, pole2):
+    s = 2j * math.pi * np.asarray(frequency)
+    return dc_gain / ((1 + s / (2 * math.pi * pole1)) * (1 + s / (2 * math.pi * pole2)))
+
+
+def test_phase_margin_of_a_known_two_pole_loop():
+    # crossover where |T| = 1; margin 180 - atan(fc/p1) - atan(fc/p2)
+    frequency = np.logspace(0, 9, 2000)
+    gain = two_pole(frequency, 1e4, 100.0, 1e6)
+    margin, crossover = loop.phase_margin(frequency, gain)
+    s = 2j * math.pi * crossover
+    assert abs(1e4 / ((1 + s / (2 * math.pi * 100)) * (1 + s / (2 * math.pi * 1e6)))) == pytest.approx(1, rel=0.02)
+    expected = 180 - math.degrees(math.atan(crossover / 100) + math.atan(crossover / 1e6))
+    assert margin == pytest.approx(expected, abs=0.5)
+    assert 45 < margin < 60
+
+
+def test_phase_margin_needs_a_crossing():
+    frequency = np.logspace(0, 3, 50)
+    with pytest.raises(loop.LoopError):
+        loop.phase_margin(frequency, 0.5 * np.ones(50))
+    with pytest.raises(loop.LoopError):
+        loop.phase_margin(frequency, 100 * np.ones(50))
+
+
+def test_middlebrook_combination_recovers_the_true_gain():
+    # driver -A with output resistance Ro into load RL: T = A RL / (RL + Ro)
+    a, ro, rl = 50.0, 1e3, 3e3
+    v_forward = np.array([1.0, 1.0], dtype=complex)
+    v_return = -(a + ro / rl) * v_forward
+    # current run: share of unit current going into the driver
+    ti = (1 + a) * rl / ro
+    i_return = np.array([ti / (1 + ti)] * 2, dtype=complex)
+    gain = loop.loop_gain(v_forward, v_return, i_return)
+    assert gain.real == pytest.approx([a * rl / (rl + ro)] * 2)
+
+
+def test_break_netlist_renames_one_port():
+    text = ".subckt amp vdd out in\nx1 out in vdd opamp\nr1 out in 1k\n.ends amp\n"
+    broken, node = loop.break_netlist(text, "amp", "x1", 1)
+    assert node == "out"
+    assert "x1 out__y in vdd opamp" in broken
+    assert "vbrk out out__y dc 0 ac {brk_v}" in broken
+    assert "r1 out in 1k" in broken
+
+
+def test_break_netlist_refuses_unknown_places():
+    text = ".subckt amp vdd out in\nx1 out in vdd opamp\n.ends amp\n"
+    with pytest.raises(loop.LoopError):
+        loop.break_netlist(text, "nokit_amp", "x1", 1)
+    with pytest.raises(loop.LoopError):
+        loop.break_netlist(text, "amp", "x2", 1)
+    with pytest.raises(loop.LoopError):
+        loop.break_netlist(text, "amp", "x1", 7)

@@ -1,0 +1,70 @@
+# =============================================================================
+# test_waves.py  waveform measurements
+# =============================================================================
+import math
+
+import numpy as np
+import pytest
+
+from icepeak import waves
+
+
+def crrc2(time, tau, amplitude):
+    shape = (time / tau) ** 2 * np.exp(-time / tau) / 2
+    return amplitude * np.where(time > 0, shape, 0) / (2 * math.exp(-2))
+
+
+def test_peak_of_crrc2_is_at_two_tau():
+    time = np.linspace(-5e-6, 30e-6, 3501)
+    value = crrc2(time, 2.5e-6, 0.8)
+    when, height = waves.peak(time, value, 0, 30e-6)
+    assert when == pytest.approx(5e-6, rel=1e-3)
+    assert height == pytest.approx(0.8, rel=1e-4)
+
+
+def test_peak_at_window_edge_fails():
+    time = np.linspace(0, 1, 11)
+    with pytest.raises(waves.WaveError):
+        waves.peak(time, time, 0, 1)
+
+
+def test_peak_rejects_garbled_input():
+    with pytest.raises(waves.WaveError):
+        waves.peak([0, 1, 2], [0, float("nan"), 0], 0, 2)
+    with pytest.raises(waves.WaveError):
+        waves.peak([0, 2, 1], [0, 1, 0], 0, 2)
+
+
+def test_edges_are_told_apart():
+    time = np.linspace(0, 10, 1001)
+    value = np.where((time > 2) & (time < 7), 1.8, 0.0)
+    assert waves.rising_edges(time, value, 0.9) == pytest.approx([2.005], abs=0.01)
+    assert waves.falling_edges(time, value, 0.9) == pytest.approx([7.005], abs=0.01)
+
+
+def test_value_at_interpolates_and_refuses_outside():
+    assert waves.value_at([0, 1, 2], [0, 2, 4], 1.5) == pytest.approx(3.0)
+    with pytest.raises(waves.WaveError):
+        waves.value_at([0, 1, 2], [0, 2, 4], 3.0)
+
+
+def test_hold_error_picks_the_worst_in_either_order():
+    peaks = [0.8, 0.0267]
+    held = [0.804, 0.0267 + 0.003]
+    # 4 mV over 8 mV is 0.5; 3 mV over 1.5 mV is 2.0
+    assert waves.hold_error_ratio(held, peaks) == pytest.approx(2.0)
+    assert waves.hold_error_ratio(held[::-1], peaks[::-1]) == pytest.approx(2.0)
+
+
+def test_hold_error_uses_one_percent_above_the_floor():
+    assert waves.hold_error_ratio([0.81], [0.8]) == pytest.approx(1.25)
+    assert waves.hold_error_ratio([0.799], [0.8]) == pytest.approx(0.125)
+
+
+def test_hold_error_rejects_missing_values():
+    with pytest.raises(waves.WaveError):
+        waves.hold_error_ratio([], [])
+    with pytest.raises(waves.WaveError):
+        waves.hold_error_ratio([0.1], [0.1, 0.2])
+    with pytest.raises(waves.WaveError):
+        waves.hold_error_ratio([0.1], [-0.1])
