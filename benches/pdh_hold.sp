@@ -66,11 +66,6 @@ sadc    out     adc     smp     0       swmod
 cadc    adc     0       10p
 sadr    adc     0       adr     0       swmod
 
-* hold edge counter
-bcnt    0       cnt     i = 1p*max(ddt(v(hold)), 0)/{vdd}
-ccnt    cnt     0       1p
-scnt    cnt     0       cst     0       swmod
-vcst    cst     0       pwl(0 1 5u 1 5.01u 0)
 
 .tran 10n {tstop}
 .control
@@ -80,7 +75,14 @@ meas tran s1    find v(adc) when v(tm)=2.99 rise=1
 meas tran s2    find v(adc) when v(tm)=2.99 rise=2
 meas tran s3    find v(adc) when v(tm)=2.99 rise=3
 meas tran s4    find v(adc) when v(tm)=2.99 rise=4
-meas tran ncnt  max v(cnt)
+let hv = v(hold) gt 0.9
+let npt = length(hv)
+let nm1 = npt - 1
+let nm2 = npt - 2
+let ups = (hv[1,$&nm1] - hv[0,$&nm2]) gt 0.5
+let tup = time[1,$&nm1]
+let late = ups*(tup gt 5u)
+let ncnt = mean(late)*length(late)
 let err_30000_mv = (s1 - ped - 0.801)*1e3
 let err_1000_mv  = (s2 - ped - 0.0267)*1e3
 let err_10000_mv = (s3 - ped - 0.267)*1e3

@@ -96,9 +96,21 @@ xpz60 pz vgf out csa_unit
 .subckt csa_amp vdd vss in out ib
 
 * bias line termination and PMOS mirror
-* Mref copies: its thermal noise reaches the fold node x10 through xmsrc.
 xmref   ib   ib   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=3   l=4  ad=0.87 as=0.87 pd=6.58 ps=6.58       $ gm/ID 7, Vsg 0.69 V: ib line near 1.1 V
-xmsrc   fold ib   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=3   l=4  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=10  $ 10 uA, low gm/ID for low noise
+xmsrc   fold pg   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=3   l=4  ad=0.87 as=0.87 pd=6.58 ps=6.58 m=10  $ 10 uA, low gm/ID for low noise
+
+* The fold and sink gates are low-passed near 1 Hz by back-to-back diode
+* pseudo-resistors (tens of GOhm at zero bias) and MIM caps. Otherwise the
+* bias line's noise, copied x10 into the fold node, is most of the ENC at 5 us.
+* lvt PMOS with their well on the middle node give about 10 GOhm at zero
+* bias (a well at vdd would raise Vth and make it 1e14), so fA of leakage
+* moves the gates by microvolts only.
+xfp1    pm   pm   ib   pm  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfp2    pm   pm   pg   pm  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcfp    pg   vdd  sky130_fd_pr__cap_mim_m3_1 w=30 l=30                                                    $ 1.8 pF to the source rail
+xfn1    nm   nm   bn   nm  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xfn2    nm   nm   ng   nm  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xcfn    ng   vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xmpn1   bn   ib   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4  ad=0.44 as=0.44 pd=3.58 ps=3.58       $ 0.5 uA to the NMOS bias
 xmpn2   cn   ib   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4  ad=0.44 as=0.44 pd=3.58 ps=3.58       $ 0.5 uA to the NMOS cascode bias
 
@@ -119,7 +131,7 @@ xmbn    bn   bn   vss  vss sky130_fd_pr__nfet_01v8     w=2   l=8  ad=0.58 as=0.5
 xmnd    cn   cn   nr   vss sky130_fd_pr__nfet_01v8     w=2   l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58       $ replica of one Mcn finger
 xrn     nr   vss  vss      sky130_fd_pr__res_high_po   w=0.35 l=600                                      $ 0.6 MOhm at 0.5 uA
 xmcn    out  cn   sink vss sky130_fd_pr__nfet_01v8     w=2   l=1  ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4   $ 2 uA, gm/gds 120
-xmsink  sink bn   vss  vss sky130_fd_pr__nfet_01v8     w=2   l=8  ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4   $ 2 uA, long L for low noise
+xmsink  sink ng   vss  vss sky130_fd_pr__nfet_01v8     w=2   l=8  ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4   $ 2 uA, long L for low noise
 
 .ends csa_amp
 

@@ -126,7 +126,7 @@ xcsh  s    h    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 * sense copy at 1/4: carries 2.5 nA at rest, into the peak comparator
 xos   p1   r2   s    wf   sky130_fd_pr__pfet_01v8_lvt w=5    l=2   ad=1.45  as=1.45  pd=10.58  ps=10.58
 * gate replicas, 2.5 nA each from the well follower; r1 gets 0.25 uA more
-* while following both ways (xow then sinks 1 uA)
+* while following both ways, which pulls ga near vss (xow conducts both ways)
 xrp1  r1   r1   wf   wf   sky130_fd_pr__pfet_01v8_lvt w=5    l=2   ad=1.45  as=1.45  pd=10.58  ps=10.58
 xrp2  r2   r2   wf   wf   sky130_fd_pr__pfet_01v8_lvt w=5    l=2   ad=1.45  as=1.45  pd=10.58  ps=10.58
 xrn1  r1   vnl  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=4   ad=0.29  as=0.29  pd=2.58   ps=2.58
@@ -153,7 +153,7 @@ xwlb  wf   wa   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.5  l=1   ad=0.725 as=0
 * 0.2 x 10 nA)
 xpks  p1   p1   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.8  l=4   ad=0.232 as=0.232 pd=2.18   ps=2.18
 xcpk  vdd vss vnl p1 peak ib              pdh_comp ma=1 mb=1
-* 3:2 fingers: 15 mV (570 e); 7:6 fingers: 6.5 mV (250 e)
+* 3:2 fingers for about 15 mV (570 e), 7:6 for about 6.5 mV (250 e)
 xctr  vdd vss in vref trig ib             pdh_comp ma=3 mb=2
 xcra  vdd vss in vref rehi ib             pdh_comp ma=7 mb=6
 

@@ -1,0 +1,42 @@
+#!/usr/bin/env python3
+# =============================================================================
+# noise.py  equivalent noise charge of the channel at its trimmed code
+# =============================================================================
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
+
+from icepeak import channel, noise, spice, waves  # noqa: E402
+
+ELECTRONS = 10000
+THRESHOLD_E = 570
+CASES = [("enc_5us_e", 0, 10e-12), ("enc_40us_e", 1, 10e-12), ("enc_40us_1pa_e", 1, 1e-12)]
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
+    code, _, _ = channel.find_trim(folder)
+    print(f"trim_code = {code}")
+    for figure, pt_sel, leakage in CASES:
+        _, amplitude = channel.shaper_event(pt_sel, code, leakage, ELECTRONS, folder)
+        gain = amplitude / ELECTRONS
+        sigma = channel.output_noise(pt_sel, code, leakage, temperature, folder)
+        enc = noise.enc_electrons(sigma, gain)
+        tau = channel.peaking_setting(pt_sel) / 2
+        rate = noise.rice_rate(sigma, THRESHOLD_E * gain, noise.crr_rc_crossing_rate(tau))
+        stem = figure[:-2]
+        print(f"{stem}_gain_uv_per_e = {gain * 1e6:.4f}")
+        print(f"{stem}_noise_mv = {sigma * 1e3:.4f}")
+        print(f"{stem}_false_per_s = {rate:.4g}")
+        print(f"{figure} = {enc:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (spice.SpiceError, waves.WaveError, ValueError) as error:
+        print(f"noise: {error}")
+        sys.exit(1)
