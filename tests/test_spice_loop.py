@@ -57,6 +57,20 @@ def test_phase_margin_needs_a_crossing():
         loop.phase_margin(frequency, 0.5 * np.ones(50))
     with pytest.raises(loop.LoopError):
         loop.phase_margin(frequency, 100 * np.ones(50))
+    with pytest.raises(loop.LoopError):
+        loop.phase_margin(frequency, np.zeros(50))
+
+
+def test_phase_margin_of_an_inner_loop_uses_its_own_crossover():
+    # an outer integrator removes the inner loop's gain below 10 Hz
+    frequency = np.logspace(-1, 9, 3000)
+    s = 2j * math.pi * frequency
+    outer = s / (s + 2 * math.pi * 10)
+    gain = outer * two_pole(frequency, 1e4, 100.0, 1e6)
+    margin, crossover = loop.phase_margin(frequency, gain)
+    plain, plain_crossover = loop.phase_margin(frequency, two_pole(frequency, 1e4, 100.0, 1e6))
+    assert crossover == pytest.approx(plain_crossover, rel=0.01)
+    assert margin == pytest.approx(plain, abs=0.5)
 
 
 def test_middlebrook_combination_recovers_the_true_gain():
@@ -73,11 +87,30 @@ def test_middlebrook_combination_recovers_the_true_gain():
 
 def test_break_netlist_renames_one_port():
     text = ".subckt amp vdd out in\nx1 out in vdd opamp\nr1 out in 1k\n.ends amp\n"
-    broken, node = loop.break_netlist(text, "amp", "x1", 1)
-    assert node == "out"
-    assert "x1 out__y in vdd opamp" in broken
-    assert "vbrk out out__y dc 0 ac {brk_v}" in broken
+    broken, forward, back = loop.break_netlist(text, "amp", "x1", 1)
+    assert (forward, back) == ("out", "out__brk")
+    assert "x1 out__brk in vdd opamp" in broken
+    assert "vbrk out out__brk dc 0 ac {brk_v}" in broken
+    assert "ibrk 0 out dc 0 ac {brk_i}" in broken
     assert "r1 out in 1k" in broken
+
+
+def test_break_netlist_on_the_load_side_swaps_the_source():
+    text = ".subckt amp vdd out in\nx1 out in vdd opamp\n.ends amp\n"
+    broken, forward, back = loop.break_netlist(text, "amp", "x1", 2, tag="g", load_side=True)
+    assert (forward, back) == ("in__g", "in")
+    assert "vg in__g in dc 0 ac {g_v}" in broken
+
+
+def test_break_netlist_clones_a_shared_subcircuit():
+    text = (".subckt cell a b\nx1 a b inner\n.ends cell\n"
+            ".subckt top a b c\nxu a b cell\nxv b c cell\n.ends top\n")
+    broken, _, _ = loop.break_netlist(text, "cell", "x1", 1, tag="k", parent=("top", "xu"))
+    assert "xu a b cell_k" in broken
+    assert "xv b c cell" in broken.splitlines()
+    assert ".subckt cell_k a b" in broken
+    assert "x1 a__k b inner" in broken
+    assert "x1 a b inner" in broken
 
 
 def test_break_netlist_refuses_unknown_places():
@@ -88,3 +121,13 @@ def test_break_netlist_refuses_unknown_places():
         loop.break_netlist(text, "amp", "x2", 1)
     with pytest.raises(loop.LoopError):
         loop.break_netlist(text, "amp", "x1", 7)
+    with pytest.raises(loop.LoopError):
+        loop.break_netlist(text, "amp", "x1", 1, parent=("nokit_top", "xu"))
+
+
+def test_vector_name_follows_ports_up():
+    text = (".subckt top vdd in out\nxa vdd in mid amp\nxb vdd mid out amp\n.ends top\n"
+            ".subckt amp vdd a b\nx1 b a inner\n.ends amp\n")
+    assert loop.vector_name(text, ["top", "amp"], ["xdut", "xb"], "a") == "xdut.mid"
+    assert loop.vector_name(text, ["top", "amp"], ["xdut", "xb"], "n9") == "xdut.xb.n9"
+    assert loop.vector_name(text, ["top", "amp"], ["xdut", "xa"], "a") == "in"

@@ -13,11 +13,12 @@ def trim_bits(code):
     return [(code >> bit) & 1 for bit in range(3)]
 
 
-def channel(pt_sel, code, leakage, events, clear_until=5e-6):
+def channel(pt_sel, code, leakage, events, clear_until=5e-6, noise_input=False):
     """The channel with its detector, static pins and charge events.
 
     events: list of (time, electrons). Pins are driven through 1 kOhm.
     clear is held high until clear_until so the latches start defined.
+    noise_input gives the leakage source the unit AC value that .noise needs.
     """
     if pt_sel not in (0, 1):
         raise ValueError("pt_sel is 0 or 1")
@@ -32,7 +33,7 @@ def channel(pt_sel, code, leakage, events, clear_until=5e-6):
     lines = [
         "vdd     vdd     0   {vdd}",
         "cdet    in      0   200f",
-        f"ileak   in      0   dc {leakage:.6g} ac 1",
+        f"ileak   in      0   dc {leakage:.6g} ac {1 if noise_input else 0}",
         f"iq      in      0   pwl({' '.join(points)})",
         f"vpt     ptd     0   {{vdd*{pt_sel}}}",
         f"vt0     t0d     0   {{vdd*{bits[0]}}}",

@@ -58,7 +58,7 @@ def output_noise(pt_sel, code, leakage, temperature, folder):
     body = "\n".join([
         OPTIONS,
         f".include {TOP}",
-        benchlib.channel(pt_sel, code, leakage, []),
+        benchlib.channel(pt_sel, code, leakage, [], noise_input=True),
         f"rshot   in      nshot {shot_ohms:.6g}",
         "cshot   nshot   0   1",
         ".control",

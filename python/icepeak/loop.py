@@ -4,7 +4,6 @@
 """Break a loop inside a subcircuit copy and reduce two AC runs to a phase margin."""
 
 import math
-import re
 
 import numpy as np
 
@@ -13,44 +12,70 @@ class LoopError(ValueError):
     """A loop that cannot be broken or whose margin is undecided."""
 
 
-SOURCE_V = "vbrk"
-SOURCE_I = "ibrk"
-
-
-def break_netlist(text, subckt, instance, port):
-    """Insert Middlebrook's injection sources at one port of one instance.
-
-    The port's node is renamed NODE__y on the instance side (the driver);
-    vbrk runs from the node to NODE__y, ibrk feeds the node. Both carry
-    AC magnitudes {brk_v} and {brk_i}, set by the caller.
-    Returns (text, node).
-    """
-    lines = text.splitlines()
-    start = None
-    for index, line in enumerate(lines):
-        fields = line.split()
-        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == subckt:
-            start = index
-            break
+def _subckt_span(lines, name):
+    start = next((index for index, line in enumerate(lines)
+                  if len(line.split()) > 1 and line.split()[0].lower() == ".subckt"
+                  and line.split()[1] == name), None)
     if start is None:
-        raise LoopError(f"no subcircuit {subckt}")
+        raise LoopError(f"no subcircuit {name}")
     end = next((index for index in range(start + 1, len(lines))
                 if lines[index].split()[:1] and lines[index].split()[0].lower() == ".ends"), None)
     if end is None:
-        raise LoopError(f"subcircuit {subckt} has no .ends")
-    matches = [index for index in range(start + 1, end)
-               if lines[index].split()[:1] == [instance]]
+        raise LoopError(f"subcircuit {name} has no .ends")
+    return start, end
+
+
+def _instance(lines, start, end, name, where):
+    matches = [index for index in range(start + 1, end) if lines[index].split()[:1] == [name]]
     if len(matches) != 1:
-        raise LoopError(f"instance {instance} found {len(matches)} times in {subckt}")
-    fields = lines[matches[0]].split()
+        raise LoopError(f"instance {name} found {len(matches)} times in {where}")
+    return matches[0]
+
+
+def break_netlist(text, subckt, instance, port, tag="brk", load_side=False, parent=None, extra=()):
+    """Insert Middlebrook's injection sources at one port of one instance.
+
+    The port's node is renamed NODE__TAG on the instance side. With the
+    instance on the driver side (default) vTAG runs from the node to the
+    renamed one; with load_side the other way round, so that the forward
+    (load) side is always the first node of vTAG. iTAG feeds the forward side.
+    AC magnitudes are {TAG_v} and {TAG_i}. parent = (subckt, instance)
+    first clones subckt as SUBCKT_TAG for that one instance only. extra
+    lines are added inside the broken subcircuit.
+    Returns (text, forward node, return node) as names local to subckt.
+    """
+    lines = text.splitlines()
+    if parent is not None:
+        start, end = _subckt_span(lines, subckt)
+        clone = list(lines[start:end + 1])
+        fields = clone[0].split()
+        fields[1] = f"{subckt}_{tag}"
+        clone[0] = " ".join(fields)
+        clone[-1] = f".ends {subckt}_{tag}"
+        lines = lines + clone
+        parent_start, parent_end = _subckt_span(lines, parent[0])
+        index = _instance(lines, parent_start, parent_end, parent[1], parent[0])
+        fields = lines[index].split()
+        model = next((position for position in range(len(fields) - 1, 0, -1)
+                      if "=" not in fields[position]), None)
+        if fields[model] != subckt:
+            raise LoopError(f"{parent[1]} is not an instance of {subckt}")
+        fields[model] = f"{subckt}_{tag}"
+        lines[index] = " ".join(fields)
+        subckt = f"{subckt}_{tag}"
+    start, end = _subckt_span(lines, subckt)
+    index = _instance(lines, start, end, instance, subckt)
+    fields = lines[index].split()
     if port < 1 or port >= len(fields) or "=" in fields[port]:
         raise LoopError(f"instance {instance} has no node at position {port}")
     node = fields[port]
-    fields[port] = f"{node}__y"
-    lines[matches[0]] = " ".join(fields)
-    lines[end:end] = [f"{SOURCE_V} {node} {node}__y dc 0 ac {{brk_v}}",
-                      f"{SOURCE_I} 0 {node} dc 0 ac {{brk_i}}"]
-    return "\n".join(lines) + "\n", node
+    renamed = f"{node}__{tag}"
+    fields[port] = renamed
+    lines[index] = " ".join(fields)
+    forward, back = (renamed, node) if load_side else (node, renamed)
+    lines[end:end] = [f"v{tag} {forward} {back} dc 0 ac {{{tag}_v}}",
+                      f"i{tag} 0 {forward} dc 0 ac {{{tag}_i}}"] + list(extra)
+    return "\n".join(lines) + "\n", forward, back
 
 
 def loop_gain(v_forward, v_return, i_return):
@@ -73,30 +98,55 @@ def loop_gain(v_forward, v_return, i_return):
 def phase_margin(frequency, gain):
     """Phase margin in degrees and the crossover frequency of loop gain T.
 
-    The first downward crossing of |T| = 1 counts. A loop that never
-    crosses, or starts below 1, raises LoopError.
+    The crossover is the last downward crossing of |T| = 1, so a loop that
+    sits inside a slower outer loop (|T| below 1 at low frequency) is judged
+    where its own gain runs out. A loop that never rises above 1 raises.
     """
     frequency = np.asarray(frequency, dtype=float)
     gain = np.asarray(gain, dtype=complex)
     if frequency.shape != gain.shape or frequency.size < 2 or np.any(np.diff(frequency) <= 0):
         raise LoopError("frequency must rise and match the gain points")
     magnitude = np.abs(gain)
-    if not np.all(np.isfinite(magnitude)):
-        raise LoopError("loop gain holds a value that is not finite")
-    if magnitude[0] <= 1:
-        raise LoopError(f"loop gain starts at {magnitude[0]:.3g}, not above 1")
-    below = np.nonzero(magnitude <= 1)[0]
-    if below.size == 0:
+    if not np.all(np.isfinite(magnitude)) or np.any(magnitude == 0):
+        raise LoopError("loop gain holds a value that is zero or not finite")
+    above = magnitude > 1
+    if not above.any():
+        raise LoopError(f"loop gain never rises above 1 (largest {magnitude.max():.3g})")
+    downward = np.nonzero(above[:-1] & ~above[1:])[0]
+    if downward.size == 0:
         raise LoopError("loop gain never falls to 1 in the swept range")
-    index = below[0]
+    index = downward[-1] + 1
     phase = np.unwrap(np.angle(gain))
     # log-frequency interpolation between the two points around the crossing
     m0, m1 = math.log(magnitude[index - 1]), math.log(magnitude[index])
     fraction = m0 / (m0 - m1)
     log_f = math.log(frequency[index - 1]) + fraction * (math.log(frequency[index]) - math.log(frequency[index - 1]))
     crossing_phase = phase[index - 1] + fraction * (phase[index] - phase[index - 1])
-    margin = 180.0 + math.degrees(crossing_phase - 2 * math.pi * round(phase[0] / (2 * math.pi)))
+    reference = phase[np.argmax(magnitude)]
+    margin = 180.0 + math.degrees(crossing_phase - 2 * math.pi * round(reference / (2 * math.pi)))
     return margin, math.exp(log_f)
 
 
-SAFE_NAME = re.compile(r"^[a-z][a-z0-9_]*$")
+
+def vector_name(text, subckts, instances, node):
+    """ngspice vector name of a node local to the last subcircuit of a path.
+
+    subckts and instances run from the top: instance k is placed in
+    subckts[k - 1] (the bench top for k = 0) and is an instance of subckts[k].
+    A node that is a port is followed up to the net it is wired to.
+    """
+    lines = text.splitlines()
+    while True:
+        depth = len(subckts) - 1
+        start, _ = _subckt_span(lines, subckts[depth])
+        header = lines[start].split()
+        ports = [field for field in header[2:] if "=" not in field]
+        if node not in ports or depth == 0:
+            if node in ports:
+                return node
+            return ".".join(instances[:depth + 1] + [node])
+        position = ports.index(node)
+        parent_start, parent_end = _subckt_span(lines, subckts[depth - 1])
+        index = _instance(lines, parent_start, parent_end, instances[depth], subckts[depth - 1])
+        node = lines[index].split()[1 + position]
+        subckts, instances = subckts[:-1], instances[:-1]

@@ -79,14 +79,19 @@ def sign_off_inputs():
     return paths
 
 
-def run_deck(body, workdir, name, timeout=600):
-    """Write header, netlist and body into one deck, run it, return its output."""
-    header, netlist = sign_off_inputs()
+def run_deck(body, workdir, name, timeout=600, netlist=True):
+    """Write header, netlist and body into one deck, run it, return its output.
+
+    netlist=False leaves the sign-off netlist out, for a body that includes
+    its own patched copy of it.
+    """
+    header, cells = sign_off_inputs()
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     (workdir / ".spiceinit").write_text(SPICEINIT)
     deck = workdir / f"{name}.sp"
-    deck.write_text(f"* {name}\n.include {header}\n.include {netlist}\n{body}\n.end\n")
+    cells_line = f".include {cells}\n" if netlist else ""
+    deck.write_text(f"* {name}\n.include {header}\n{cells_line}{body}\n.end\n")
     try:
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=workdir, capture_output=True,
                                 text=True, timeout=timeout)
