@@ -131,3 +131,10 @@ def test_vector_name_follows_ports_up():
     assert loop.vector_name(text, ["top", "amp"], ["xdut", "xb"], "a") == "xdut.mid"
     assert loop.vector_name(text, ["top", "amp"], ["xdut", "xb"], "n9") == "xdut.xb.n9"
     assert loop.vector_name(text, ["top", "amp"], ["xdut", "xa"], "a") == "in"
+
+
+def test_middlebrook_with_an_ideal_driver_gives_the_voltage_ratio():
+    v_forward = np.array([1.0, 1.0], dtype=complex)
+    v_return = np.array([-40.0, -40.0], dtype=complex)
+    gain = loop.loop_gain(v_forward, v_return, np.array([1.0, 1.0], dtype=complex))
+    assert gain.real == pytest.approx([40.0, 40.0])

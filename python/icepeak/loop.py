@@ -91,8 +91,9 @@ def loop_gain(v_forward, v_return, i_return):
     if not v_forward.shape == v_return.shape == i_return.shape or v_forward.size < 2:
         raise LoopError("the two runs must have the same frequency points")
     tv = -v_return / v_forward
-    ti = i_return / (1 - i_return)
-    return (tv * ti - 1) / (tv + ti + 2)
+    # Ti = i / (1 - i), multiplied through so that i = 1 (all of the current
+    # into an ideal driver) gives T = Tv without dividing by zero
+    return (tv * i_return - 1 + i_return) / (tv * (1 - i_return) + 2 - i_return)
 
 
 def phase_margin(frequency, gain):
