@@ -101,7 +101,7 @@ def main():
             pm, crossover = margin(spec, pt_sel, leakage, netlist, folder, index)
             label = f"{spec.figure[:-4]}_{index}_pt{pt_sel}_{leakage * 1e12:g}pa"
             print(f"{label}_deg = {pm:.2f}")
-            print(f"{label}_khz = {crossover / 1e3:.1f}")
+            print(f"{label}_hz = {crossover:.4g}")
             worst[spec.figure] = min(worst.get(spec.figure, 180.0), pm)
     deck = (ROOT / "benches" / "pdh_loop.sp").read_text().split("\n", 1)[1]
     output = spice.run_deck(deck.replace(".end\n", "").rstrip(), folder, "pdh_loop")

@@ -1,6 +1,6 @@
-* bias_startup
+startup: bias from a dead supply
 * =============================================================================
-* bias_startup.sp  bias start-up from a dead supply
+* startup.sp  bias start-up from a dead supply, 10 us and 1 ms ramps
 * =============================================================================
 .option gmin=1e-15
 
