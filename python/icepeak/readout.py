@@ -5,8 +5,6 @@
 
 from dataclasses import dataclass
 
-import numpy as np
-
 from . import waves
 
 
@@ -18,12 +16,27 @@ class Readout:
     samples: list
 
 
-def read_samples(columns, vdd):
-    """ADC value at the end of each sample window (sample falls)."""
+MIN_WINDOW = 0.5e-6
+SETTLED = 50e-9
+
+
+def sample_windows(columns):
+    """(start, end) of each sample window of at least MIN_WINDOW."""
     time = columns["time"]
+    starts = waves.rising_edges(time, columns["sample"], 0.5)
     ends = waves.falling_edges(time, columns["sample"], 0.5)
-    step = np.median(np.diff(time))
-    return [waves.value_at(time, columns["adc"], end - 2 * step) for end in ends]
+    windows = []
+    for end in ends:
+        start = max((edge for edge in starts if edge < end), default=None)
+        if start is not None and end - start >= MIN_WINDOW:
+            windows.append((start, end))
+    return windows
+
+
+def read_samples(columns, vdd):
+    """ADC value just before the end of each sample window."""
+    time = columns["time"]
+    return [waves.value_at(time, columns["adc"], end - SETTLED) for _, end in sample_windows(columns)]
 
 
 def readout(columns, vdd, events):
@@ -36,7 +49,7 @@ def readout(columns, vdd, events):
     """
     time = columns["time"]
     holds = waves.rising_edges(time, columns["hold"], vdd / 2)
-    ends = waves.falling_edges(time, columns["sample"], 0.5)
+    ends = [end for _, end in sample_windows(columns)]
     samples = read_samples(columns, vdd)
     if not events:
         raise waves.WaveError("no events")

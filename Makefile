@@ -1,0 +1,46 @@
+# =============================================================================
+# Makefile  icepeak readout channel
+# =============================================================================
+
+CONFIG  := signoff/icepeak.toml
+PYTHON  ?= python3
+TYPICAL := chain peaking noise
+
+.PHONY: all tools check test signoff pending gmid clean
+
+# channel at the typical corner
+all: tools
+	@for bench in $(TYPICAL); do \
+		signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out build/typical/$$bench > build/typical_$$bench.log 2>&1 \
+			|| { cat build/typical_$$bench.log; exit 1; }; \
+	done
+	@for bench in $(TYPICAL); do cat build/typical/$$bench/spec/table.md; echo; done
+
+tools:
+	@mkdir -p build
+	@for tool in signoff ngspice $(PYTHON); do \
+		command -v $$tool > /dev/null || { echo "missing tool: $$tool is not on the PATH"; exit 1; }; \
+	done
+	@test -d "$${PDK_ROOT:-/opt/pdk}/sky130A" || { echo "missing kit: sky130A not found under $${PDK_ROOT:-/opt/pdk}"; exit 1; }
+	@for file in $(CONFIG) signoff/icepeak.limits.toml spice/icepeak.spice; do \
+		test -f $$file || { echo "missing input file: $$file"; exit 1; }; \
+	done
+
+check: test signoff pending
+
+test: tools
+	$(PYTHON) -m pytest -q tests
+
+signoff: tools
+	signoff run $(CONFIG)
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# gm/ID tables, generated
+gmid:
+	$(PYTHON) tools/gmid.py doc/gmid
+
+clean:
+	rm -rf build
