@@ -28,11 +28,13 @@ xdut    vdd 0 in out pt_sel trim0 trim1 trim2 hold clear lockout reset icepeak
 
 .control
 op
-let low_mv = (v(xdut.shp_out) - v(xdut.vref_s))*1e3
+let error_mv = (v(xdut.shp_out) - v(xdut.vref_s))*1e3
+set low = "$&error_mv"
 alter ileak dc = 10p
 op
+let low_mv = $low
 let high_mv = (v(xdut.shp_out) - v(xdut.vref_s))*1e3
-let worst = abs(low_mv) > abs(high_mv) ? abs(low_mv) : abs(high_mv)
+let worst = (abs(low_mv) gt abs(high_mv))*abs(low_mv) + (abs(low_mv) le abs(high_mv))*abs(high_mv)
 echo "baseline_0p1pa_mv = $&low_mv"
 echo "baseline_10pa_mv = $&high_mv"
 echo "baseline_mv = $&worst"
