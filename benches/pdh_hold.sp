@@ -10,23 +10,37 @@
 .param t2     = {t1 + gap}
 .param t3     = {t2 + gap}
 .param t4     = {t3 + gap}
-.param a1     = 0.801
-.param a2     = 0.0267
-.param a3     = 0.267
-.param a4     = 0.0801
+* baseline and gain of the shaper at the corner picked by the supply:
+* 0.41 V and 0.75 V for 30000 e at 1.71 V, 0.52 V and 0.93 V at 1.89 V
+.param vbase  = {vdd < 1.75 ? 0.41 : vdd > 1.85 ? 0.52 : 0.45}
+.param gain   = {vdd < 1.75 ? 0.75/0.801 : vdd > 1.85 ? 0.93/0.801 : 1}
+.param a1     = {0.801*gain}
+.param a2     = {0.0267*gain}
+.param a3     = {0.267*gain}
+.param a4     = {0.0801*gain}
 .param tstop  = {t4 + gap}
 
 * CR-RC-RC pulse normalised to a unit peak at 2 tau
 .func pulse(x) {max(x, 0)*max(x, 0)*exp(-max(x, 0))/(4*exp(-2))}
 
 vdd     vdd     0       {vdd}
-vref    vref    0       0.45
+* vref: resistor-string tap of 300 kOhm with 8 pF
+vbase   vtap    0       {vbase}
+rtap    vtap    vref    300k
+ctap    vref    0       8p
 iib     ib      0       1u
 
 * shaper model through 1 kOhm
-bsrc    src     0       v = 0.45 + a1*pulse((time - t1)/tau) + a2*pulse((time - t2)/tau)
+bsrc    src     0       v = vbase + a1*pulse((time - t1)/tau) + a2*pulse((time - t2)/tau)
 +                             + a3*pulse((time - t3)/tau) + a4*pulse((time - t4)/tau)
 rsrc    src     in      1k
+
+* amplitudes and baseline as nodes for the control section
+vpa1    pa1     0       {a1}
+vpa2    pa2     0       {a2}
+vpa3    pa3     0       {a3}
+vpa4    pa4     0       {a4}
+vpvb    pvb     0       {vbase}
 
 xdut    vdd 0 in out hold clear lockout reset vref ib pdh
 chold   hold    0       5p
@@ -83,18 +97,29 @@ let ups = (hv[1,$&nm1] - hv[0,$&nm2]) gt 0.5
 let tup = time[1,$&nm1]
 let late = ups*(tup gt 5u)
 let ncnt = mean(late)*length(late)
-let err_30000_mv = (s1 - ped - 0.801)*1e3
-let err_1000_mv  = (s2 - ped - 0.0267)*1e3
-let err_10000_mv = (s3 - ped - 0.267)*1e3
-let err_3000_mv  = (s4 - ped - 0.0801)*1e3
-let r1 = abs(err_30000_mv)/8.01
-let r2 = abs(err_1000_mv)/1.5
-let r3 = abs(err_10000_mv)/2.67
-let r4 = abs(err_3000_mv)/1.5
+meas tran vrmax max v(vref) from=50u
+meas tran vrmin min v(vref) from=50u
+let amp1 = v(pa1)[0]
+let amp2 = v(pa2)[0]
+let amp3 = v(pa3)[0]
+let amp4 = v(pa4)[0]
+let err_30000_mv = (s1 - ped - amp1)*1e3
+let err_1000_mv  = (s2 - ped - amp2)*1e3
+let err_10000_mv = (s3 - ped - amp3)*1e3
+let err_3000_mv  = (s4 - ped - amp4)*1e3
+let lim1 = (amp1 gt 0.15)*10*amp1 + (amp1 le 0.15)*1.5
+let lim2 = (amp2 gt 0.15)*10*amp2 + (amp2 le 0.15)*1.5
+let lim3 = (amp3 gt 0.15)*10*amp3 + (amp3 le 0.15)*1.5
+let lim4 = (amp4 gt 0.15)*10*amp4 + (amp4 le 0.15)*1.5
+let r1 = abs(err_30000_mv)/lim1
+let r2 = abs(err_1000_mv)/lim2
+let r3 = abs(err_10000_mv)/lim3
+let r4 = abs(err_3000_mv)/lim4
 let m12 = (r1 gt r2)*r1 + (r1 le r2)*r2
 let m34 = (r3 gt r4)*r3 + (r3 le r4)*r4
 let error_ratio = (m12 gt m34)*m12 + (m12 le m34)*m34
-let pedestal_mv = (ped - 0.45)*1e3
+let pedestal_mv = (ped - v(pvb)[0])*1e3
+let vref_kick_mv = (vrmax - vrmin)*1e3
 let holds_count = ncnt
 echo "pedestal_mv = $&pedestal_mv"
 echo "err_30000_mv = $&err_30000_mv"
@@ -103,5 +128,6 @@ echo "err_10000_mv = $&err_10000_mv"
 echo "err_3000_mv = $&err_3000_mv"
 echo "error_ratio = $&error_ratio"
 echo "holds_count = $&holds_count"
+echo "vref_kick_mv = $&vref_kick_mv"
 .endc
 .end

@@ -3,6 +3,7 @@
 * pdh_loop.sp  tracking and buffer loop gain, Middlebrook injection
 * =============================================================================
 .option gmin=1e-15
+* input levels 0.45, 0.9 and 1.4 V: pmos pair, both pairs, nmos pair
 .param vin = 0.45
 
 vdd     vdd     0       {vdd}
@@ -63,51 +64,56 @@ iz6     0       j6      dc 0 ac 1
 .control
 let pm_track = 180
 let pm_buf   = 180
-foreach cur 0 0.4u 3.2u
-  alter ifrc1 dc = $cur
-  alter ifrc2 dc = $cur
-  ac dec 40 100 1g
-  let tv  = -v(xdut1.h)/v(xdut1.hf)
-  let ti  = -i(vx2)/i(vy2)
-  let t   = (tv*ti - 1)/(tv + ti + 2)
-  let tdb = db(t)
-  let tph = 180/pi*cph(t)
-  meas ac fc_track when tdb=0 fall=1
-  meas ac ph_track find tph when tdb=0 fall=1
-  let pm_now = 180 + ph_track
-  let fc_now = fc_track/1e3
-  echo "track at $cur A: crossing $&fc_now kHz, margin $&pm_now deg"
-  if pm_now < pm_track
-    let pm_track = pm_now
+foreach level 0.45 0.9 1.4
+  alter vin dc = $level
+  foreach cur 0 0.4u 3.2u
+    alter ifrc1 dc = $cur
+    alter ifrc2 dc = $cur
+    ac dec 40 100 1g
+    let tv  = -v(xdut1.h)/v(xdut1.hf)
+    let ti  = -i(vx2)/i(vy2)
+    let t   = (tv*ti - 1)/(tv + ti + 2)
+    let tdb = db(t)
+    let tph = 180/pi*cph(t)
+    meas ac fc_track when tdb=0 fall=1
+    meas ac ph_track find tph when tdb=0 fall=1
+    let pm_now = 180 + ph_track
+    let fc_now = fc_track/1e3
+    echo "track at $level V, $cur A: crossing $&fc_now kHz, margin $&pm_now deg"
+    if pm_now < pm_track
+      let pm_track = pm_now
+    end
+  end
+
+  let tv3  = -v(out3)/v(xdut3.bf)
+  let ti4  = -i(vx4)/i(vy4)
+  let t3   = (tv3*ti4 - 1)/(tv3 + ti4 + 2)
+  let tdb3 = db(t3)
+  let tph3 = 180/pi*cph(t3)
+  meas ac fc_load when tdb3=0 fall=1
+  meas ac ph_load find tph3 when tdb3=0 fall=1
+  let tv5  = -v(out5)/v(xdut5.bf)
+  let ti6  = -i(vx6)/i(vy6)
+  let t5   = (tv5*ti6 - 1)/(tv5 + ti6 + 2)
+  let tdb5 = db(t5)
+  let tph5 = 180/pi*cph(t5)
+  meas ac fc_free when tdb5=0 fall=1
+  meas ac ph_free find tph5 when tdb5=0 fall=1
+  let pm_load = 180 + ph_load
+  let pm_free = 180 + ph_free
+  let fc_load_khz = fc_load/1e3
+  let fc_free_khz = fc_free/1e3
+  echo "buffer at $level V: loaded $&fc_load_khz kHz $&pm_load deg, free $&fc_free_khz kHz $&pm_free deg"
+  if pm_load < pm_buf
+    let pm_buf = pm_load
+  end
+  if pm_free < pm_buf
+    let pm_buf = pm_free
   end
 end
 
-let tv3  = -v(out3)/v(xdut3.bf)
-let ti4  = -i(vx4)/i(vy4)
-let t3   = (tv3*ti4 - 1)/(tv3 + ti4 + 2)
-let tdb3 = db(t3)
-let tph3 = 180/pi*cph(t3)
-meas ac fc_load when tdb3=0 fall=1
-meas ac ph_load find tph3 when tdb3=0 fall=1
-let tv5  = -v(out5)/v(xdut5.bf)
-let ti6  = -i(vx6)/i(vy6)
-let t5   = (tv5*ti6 - 1)/(tv5 + ti6 + 2)
-let tdb5 = db(t5)
-let tph5 = 180/pi*cph(t5)
-meas ac fc_free when tdb5=0 fall=1
-meas ac ph_free find tph5 when tdb5=0 fall=1
-let pm_load = 180 + ph_load
-let pm_free = 180 + ph_free
-let pm_buf = (pm_load lt pm_free)*pm_load + (pm_load ge pm_free)*pm_free
-let fc_load_khz = fc_load/1e3
-let fc_free_khz = fc_free/1e3
-
 let pm_track_deg  = pm_track
 let pm_buffer_deg = pm_buf
-echo "fc_buffer_load_khz = $&fc_load_khz"
-echo "fc_buffer_free_khz = $&fc_free_khz"
-echo "pm_buffer_load_deg = $&pm_load"
-echo "pm_buffer_free_deg = $&pm_free"
 echo "pm_track_deg = $&pm_track_deg"
 echo "pm_buffer_deg = $&pm_buffer_deg"
 .endc

@@ -50,11 +50,11 @@ xqb  vdd vss sg q qb       pdh_nor2
 * Comparator
 * -----------------------------------------------------------------------------
 * out is high while inn is below inp less the built-in offset nUt*ln(ma/mb);
-* ma and mb are finger counts of the inp and inn devices
-.subckt pdh_comp vdd vss inp inn out vbp ma=1 mb=1
+* ma and mb are finger counts of the inp and inn devices, w their width
+.subckt pdh_comp vdd vss inp inn out vbp ma=1 mb=1 w=4
 xtail ct   vbp  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1   l=1 ad=0.29  as=0.29  pd=2.58  ps=2.58
-xina  da   inp  ct   ct  sky130_fd_pr__pfet_01v8_lvt w=4   l=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  m={ma}
-xinb  db   inn  ct   ct  sky130_fd_pr__pfet_01v8_lvt w=4   l=1 ad=1.16  as=1.16  pd=8.58  ps=8.58  m={mb}
+xina  da   inp  ct   ct  sky130_fd_pr__pfet_01v8_lvt w={w} l=1 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58} m={ma}
+xinb  db   inn  ct   ct  sky130_fd_pr__pfet_01v8_lvt w={w} l=1 ad={0.29*w} as={0.29*w} pd={2*w+0.58} ps={2*w+0.58} m={mb}
 xlda  da   da   vss  vss sky130_fd_pr__nfet_01v8_lvt w=1   l=2 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xldb  db   da   vss  vss sky130_fd_pr__nfet_01v8_lvt w=1   l=2 ad=0.29  as=0.29  pd=2.58  ps=2.58
 xcs   o2   db   vss  vss sky130_fd_pr__nfet_01v8_lvt w=1   l=2 ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -83,30 +83,37 @@ xnl   vnl  vnl  vss  vss sky130_fd_pr__nfet_01v8_lvt w=20   l=4  ad=5.8   as=5.8
 xch   h    vss  sky130_fd_pr__cap_mim_m3_1 w=70.71 l=70.71
 
 * ---- tracking amplifier ----------------------------------------------------
-* 1 uA tail, pair at 25 nA/um (gm/ID 19), tail source tied to the pair's well
+* Complementary input: the pmos pair covers the bottom of the range and the
+* nmos pair the top, 1 uA tail each at 25 nA/um (gm/ID 19).
 xtt   tt   ib   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=1   ad=1.16  as=1.16  pd=8.58   ps=8.58
 xtpa  ta   in   tt   tt  sky130_fd_pr__pfet_01v8_lvt w=20   l=0.5 ad=5.8   as=5.8   pd=40.58  ps=40.58
 xtpb  tb   hf   tt   tt  sky130_fd_pr__pfet_01v8_lvt w=20   l=0.5 ad=5.8   as=5.8   pd=40.58  ps=40.58
-* lvt loads keep the pair's drains below 0.45 V at the bottom of the range
-xtla  ta   ta   vss  vss sky130_fd_pr__nfet_01v8_lvt w=5    l=1   ad=1.45  as=1.45  pd=10.58  ps=10.58
-xtlb  tb   tb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=5    l=1   ad=1.45  as=1.45  pd=10.58  ps=10.58
-xtmb  tc   tb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=5    l=1   ad=1.45  as=1.45  pd=10.58  ps=10.58
-xtpc  tc   tc   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2    l=1   ad=0.58  as=0.58  pd=4.58   ps=4.58
-* Output at 8x the pair current, cascoded: at rest xow conducts only a few
-* nA (0.4 uS), so the output must be far stiffer than that or the loop gain
-* collapses near the peak. 76 uS into 10 pF crosses near 1 MHz; up to 8 uA is
-* available (3.2 uA needed at 5 us).
-xtso  sp   tc   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=16   l=1   ad=4.64  as=4.64  pd=32.58  ps=32.58
-xtsoc so   vcp  sp   vdd sky130_fd_pr__pfet_01v8_lvt w=16   l=0.5 ad=4.64  as=4.64  pd=32.58  ps=32.58
-xtsic so   vcn  sn   vss sky130_fd_pr__nfet_01v8_lvt w=40   l=0.5 ad=11.6  as=11.6  pd=80.58  ps=80.58
-xtsi  sn   ta   vss  vss sky130_fd_pr__nfet_01v8_lvt w=40   l=1   ad=11.6  as=11.6  pd=80.58  ps=80.58
-* cascode gates: long diodes at 0.25 uA; vcn leaves s free down to 0.3 V
-xcpb  vcp  vcp  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=8   ad=0.145 as=0.145 pd=1.58   ps=1.58
-xcpn  vcp  vnb  vss  vss sky130_fd_pr__nfet_01v8_lvt w=1    l=2   ad=0.29  as=0.29  pd=2.58   ps=2.58
+xtnt  tn   vnb  vss  vss sky130_fd_pr__nfet_01v8_lvt w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xtna  tc   in   tn   vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5 ad=5.8   as=5.8   pd=40.58  ps=40.58
+xtnb  th   hf   tn   vss sky130_fd_pr__nfet_01v8_lvt w=20   l=0.5 ad=5.8   as=5.8   pd=40.58  ps=40.58
+* lvt loads keep the pmos drains below 0.45 V at the bottom of the range;
+* l 2 on every mirror, whose drains sit up to 1 V apart: the offset must not
+* move where the pairs hand over
+xtla  ta   ta   vss  vss sky130_fd_pr__nfet_01v8_lvt w=10   l=2   ad=2.9   as=2.9   pd=20.58  ps=20.58
+xtlb  tb   tb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=10   l=2   ad=2.9   as=2.9   pd=20.58  ps=20.58
+xtmb  tc   tb   vss  vss sky130_fd_pr__nfet_01v8_lvt w=10   l=2   ad=2.9   as=2.9   pd=20.58  ps=20.58
+* nmos pair summed into the same diodes: input side straight into tc,
+* feedback side folded into ta
+xtph  th   th   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xtpm  ta   th   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xtpc  tc   tc   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
+* Output at 6x the diode currents (3 uA at rest, 6 uA from one pair fully
+* steered). The source is not cascoded so that s reaches vdd - 0.15 V, the
+* top of h plus xow's turn-on; l = 2 keeps its conductance near 0.2 uS,
+* below the bypass capacitor's admittance at the crossing.
+xtso  so   tc   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=24   l=2   ad=6.96  as=6.96  pd=48.58  ps=48.58
+xtsic so   vcn  sn   vss sky130_fd_pr__nfet_01v8_lvt w=30   l=0.5 ad=8.7   as=8.7   pd=60.58  ps=60.58
+xtsi  sn   ta   vss  vss sky130_fd_pr__nfet_01v8_lvt w=60   l=2   ad=17.4  as=17.4  pd=120.58 ps=120.58
+* sink cascode gate: 0.25 uA diode, leaves s free down to 0.3 V
 xcnp  vcn  ib   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1    l=1   ad=0.29  as=0.29  pd=2.58   ps=2.58
-xcnb  vcn  vcn  vss  vss sky130_fd_pr__nfet_01v8_lvt w=1    l=4   ad=0.29  as=0.29  pd=2.58   ps=2.58
+xcnb  vcn  vcn  vss  vss sky130_fd_pr__nfet_01v8_lvt w=0.5  l=4   ad=0.145 as=0.145 pd=1.58   ps=1.58
 * The amplifier keeps running in hold and only its output is cut off:
-* switching the tail would swing the pair's source, which couples to h.
+* switching the tails would swing the pairs' sources, which couple to h.
 xotg  vdd vss so s run frz pdh_tgate
 
 * Series poly at the feedback gate, no dc current. It is the loop-break point
@@ -116,46 +123,67 @@ xrbk  h    hf   vss  sky130_fd_pr__res_high_po w=0.35 l=10.8
 * ---- one-way device --------------------------------------------------------
 * All four pmos share one n-well, driven by the well follower (wf).
 * xow is the only device on the hold node. Its gate sits one replica vsg
-* below the well, so its reverse current is the standing bias (4 x 2.5 nA)
+* below the well, so its reverse current is the standing bias (2 x 1 nA)
 * and its forward current is whatever the amplifier pushes into s.
-* w 20 keeps s within 0.4 V of h at 3.2 uA.
-xow   h    ga   s    wf   sky130_fd_pr__pfet_01v8_lvt w=20   l=2   ad=5.8   as=5.8   pd=40.58  ps=40.58
+* l 0.5 for the lower threshold: at 0.41 V and 0 C the gate can only fall
+* 0.41 V below h, which must still sink 0.3 uA while following. 10 um2 of
+* gate keeps the channel charge dumped on h at a freeze below 0.3 mV.
+xow   h    ga   s    wf   sky130_fd_pr__pfet_01v8_lvt w=20   l=0.5 ad=5.8   as=5.8   pd=40.58  ps=40.58
 * S-to-H bypass: carries the loop current past the pole at s while xow is
-* nearly off (rest, and near the peak)
-xcsh  s    h    sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
-* sense copy at 1/4: carries 2.5 nA at rest, into the peak comparator
+* nearly off (rest, and near the peak). 50 fF: after a peak it carries 0.5%
+* of the fall of s back into h until the freeze returns s to the well.
+xcsh  s    h    sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+* sense copy: carries 2.5 nA at rest, into the peak comparator
 xos   p1   r2   s    wf   sky130_fd_pr__pfet_01v8_lvt w=5    l=2   ad=1.45  as=1.45  pd=10.58  ps=10.58
-* gate replicas, 2.5 nA each from the well follower; r1 gets 0.25 uA more
-* while following both ways, which pulls ga near vss (xow conducts both ways)
-xrp1  r1   r1   wf   wf   sky130_fd_pr__pfet_01v8_lvt w=5    l=2   ad=1.45  as=1.45  pd=10.58  ps=10.58
+* Gate replicas from the well follower: 1 nA in xrp1 (half of xow) sets a
+* 2 nA standing reverse current, 0.2 mV/us on h while the peak comparator
+* decides. 2.5 nA in xrp2 biases the sense copy; l 2 there, because at
+* 70 C an l 0.5 copy drawn at 0.5 nA/um does not follow its replica. r1
+* gets 0.25 uA more while following both ways, so xow then sinks 0.5 uA.
+xrp1  r1   r1   wf   wf   sky130_fd_pr__pfet_01v8_lvt w=10   l=0.5 ad=2.9   as=2.9   pd=20.58  ps=20.58
 xrp2  r2   r2   wf   wf   sky130_fd_pr__pfet_01v8_lvt w=5    l=2   ad=1.45  as=1.45  pd=10.58  ps=10.58
-xrn1  r1   vnl  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=4   ad=0.29  as=0.29  pd=2.58   ps=2.58
+xrn1  r1   vnl  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4   ad=0.122 as=0.122 pd=1.42   ps=1.42
 xrn2  r2   vnl  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=4   ad=0.29  as=0.29  pd=2.58   ps=2.58
 xfsw  r1   fol  fb   vss  sky130_fd_pr__nfet_01v8     w=1    l=0.5 ad=0.29  as=0.29  pd=2.58   ps=2.58
 xfb   fb   vnb  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=2   ad=0.29  as=0.29  pd=2.58   ps=2.58
 * xow's gate to vdd in hold, replica disconnected; xos stays biased and
-* draws its 2.5 nA from the well follower through s
+* draws its 2.5 nA from the well follower through s. The pull-up is a long
+* standard-vt device: a short one leaks more than the 2.5 nA replica at 70 C
+* and would turn xow off while tracking.
 xgtg  vdd vss r1 ga run frz pdh_tgate
-xgup  ga   frzb vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xgup  ga   frzb vdd  vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=1   ad=0.122 as=0.122 pd=1.42 ps=1.42
 * s parked on the well follower in hold, so xow sees no drain-source voltage
 xstg  vdd vss s wf frz run pdh_tgate
 
 * ---- well follower ---------------------------------------------------------
+* two 5-transistor followers in parallel, pmos pair for the bottom of the
+* range and nmos pair for the top
 xwt   wt   ib   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=2    l=1   ad=0.58  as=0.58  pd=4.58   ps=4.58
 xwpa  wa   h    wt   wt   sky130_fd_pr__pfet_01v8_lvt w=8    l=1   ad=2.32  as=2.32  pd=16.58  ps=16.58
 xwpb  wf   wf   wt   wt   sky130_fd_pr__pfet_01v8_lvt w=8    l=1   ad=2.32  as=2.32  pd=16.58  ps=16.58
-xwla  wa   wa   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.5  l=1   ad=0.725 as=0.725 pd=5.58   ps=5.58
-xwlb  wf   wa   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.5  l=1   ad=0.725 as=0.725 pd=5.58   ps=5.58
+xwla  wa   wa   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.5  l=2   ad=0.725 as=0.725 pd=5.58   ps=5.58
+xwlb  wf   wa   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=2.5  l=2   ad=0.725 as=0.725 pd=5.58   ps=5.58
+xwnt  wn   vnb  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=1    l=2   ad=0.29  as=0.29  pd=2.58   ps=2.58
+xwna  wb   h    wn   vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=1   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xwnb  wf   wf   wn   vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=1   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xwma  wb   wb   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2   ad=0.29  as=0.29  pd=2.58   ps=2.58
+xwmb  wf   wb   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2   ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 * ---- peak, trigger and re-arm comparators ----------------------------------
-* xpks: 0.8 um against the 1 um of the vnl sinks, so peak rises once the
-* sense copy falls below 0.8 x 2.5 nA (the net current out of h is then
-* 0.2 x 10 nA)
-xpks  p1   p1   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.8  l=4   ad=0.232 as=0.232 pd=2.18   ps=2.18
-xcpk  vdd vss vnl p1 peak ib              pdh_comp ma=1 mb=1
-* 3:2 fingers for about 15 mV (570 e), 7:6 for about 6.5 mV (250 e)
-xctr  vdd vss in vref trig ib             pdh_comp ma=3 mb=2
-xcra  vdd vss in vref rehi ib             pdh_comp ma=7 mb=6
+* xpks: 0.42 um against the 1 um of the vnl sinks, so peak rises once the
+* sense copy falls below 0.42 x 2.5 nA, about 30 mV of s below its rest
+xpks  p1   p1   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4   ad=0.122 as=0.122 pd=1.42   ps=1.42
+* 1 um fingers: p1 settles on nA, so its capacitance sets the delay after
+* a peak
+xcpk  vdd vss vnl p1 peak ib              pdh_comp ma=1 mb=1 w=1
+* vref on the diode side, so a large input only steers the tail into the
+* diode and the tail node stays within 25 mV: with in on that side the
+* tail rose to vdd and the vref devices' channels kicked vref by 10 mV.
+* 3:4 fingers for about 15 mV (570 e), 7:8 for about 7 mV (260 e), both
+* set on the pdh_thresh bench (about 57 mV per unit of ln(mb/ma)).
+xctr  vdd vss vref in trigb ib            pdh_comp ma=3 mb=4
+xcra  vdd vss vref in rehib ib            pdh_comp ma=7 mb=8
+xrhi  vdd vss rehib rehi                  pdh_inv
 
 * ---- control ---------------------------------------------------------------
 xbc1  vdd vss clear clrb                  pdh_inv
@@ -186,9 +214,8 @@ xrri  vdd vss rrb rr                      pdh_inv
 xrds  vdd vss any dlyb rehi rdys          pdh_nor3
 xlrdy vdd vss rdys rr rdy rdyb            pdh_latch
 
-* arm on the trigger while ready
-xtrb  vdd vss trig trigb                  pdh_inv
-xars  vdd vss trigb rdyb arms             pdh_nor2
+* arm on the trigger while ready and while the peak comparator reads no peak
+xars  vdd vss trigb rdyb peak arms        pdh_nor3
 xlarm vdd vss arms any arm armb           pdh_latch
 
 * hold at the peak while armed, never under lockout
@@ -208,13 +235,22 @@ xho2  vdd vss hd1 hd2                     pdh_inv
 xho3  vdd vss hd2 hold                    pdh_drv
 
 * ---- output buffer ---------------------------------------------------------
-* two-stage Miller amplifier: 4 uA input stage, 16 uA class-A output
-xbt   bt   ib   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=16   l=1   ad=4.64  as=4.64  pd=32.58  ps=32.58
+* Two-stage Miller amplifier, 16 uA class-A output. Complementary input:
+* 2 uA pmos pair into the nmos mirror, 1 uA nmos pair folded into it
+* through pmos diodes.
+xbt   bt   ib   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=8    l=1   ad=2.32  as=2.32  pd=16.58  ps=16.58
 xbpa  ba   bf   bt   bt   sky130_fd_pr__pfet_01v8_lvt w=20   l=1   ad=5.8   as=5.8   pd=40.58  ps=40.58
 xbpb  b1   h    bt   bt   sky130_fd_pr__pfet_01v8_lvt w=20   l=1   ad=5.8   as=5.8   pd=40.58  ps=40.58
-xbla  ba   ba   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5 ad=1.16  as=1.16  pd=8.58   ps=8.58
-xblb  b1   ba   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5 ad=1.16  as=1.16  pd=8.58   ps=8.58
-* second stage at the loads' current density, 8x the width
+xbla  ba   ba   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=3    l=0.5 ad=0.87  as=0.87  pd=6.58   ps=6.58
+xblb  b1   ba   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=3    l=0.5 ad=0.87  as=0.87  pd=6.58   ps=6.58
+xbnt  bn   vnb  vss  vss  sky130_fd_pr__nfet_01v8_lvt w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xbna  bna  bf   bn   vss  sky130_fd_pr__nfet_01v8_lvt w=10   l=1   ad=2.9   as=2.9   pd=20.58  ps=20.58
+xbnb  bnb  h    bn   vss  sky130_fd_pr__nfet_01v8_lvt w=10   l=1   ad=2.9   as=2.9   pd=20.58  ps=20.58
+xbma  bna  bna  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xbca  b1   bna  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xbmb  bnb  bnb  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
+xbcb  ba   bnb  vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
+* second stage, 16 uA at about twice the loads' current density
 xbcs  out  b1   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=32   l=0.5 ad=9.28  as=9.28  pd=64.58  ps=64.58
 xbld  out  ib   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=64   l=1   ad=18.56 as=18.56 pd=128.58 ps=128.58
 * Cc 2 pF with a 6 kOhm zero-nulling resistor

@@ -1,0 +1,138 @@
+=============
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, and a second review
+of the plan and the specification followed. Each finding below is a failing
+case worked by hand; the table gives its severity, the fix taken into the
+design, and the run that covers it today. Status is that of the last
+sign-off run named in the README.
+
+1. First review
+===============
+
+The first review found the following cases.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - At 40 us a 30000 e pulse is still at 77% of its peak when clear falls
+       at minimum timing; the channel re-arms on its own tail and holds
+       ghosts.
+     - blocks
+     - Re-arm interlock: after clear the hold node follows both ways until the
+       re-arm comparator is low.
+     - hold at pt_sel = 1 (minimum timing; a hold it did not cause voids the
+       run)
+   * - R2
+     - Mpz's DC current and the amplifier offsets lift the 40 us baseline by
+       about 124 mV.
+     - blocks
+     - Baseline holder: a slow integrator sets conveyor 2's reference, which
+       the baseline follows one to one at DC.
+     - chain (0.1 pA), hold (10 pA), pm_baseline
+   * - R3
+     - A 400 e threshold gives 21 false holds per second at 40 us.
+     - costs margin
+     - Trigger at 570 e; offsets within 60 e at 3 sigma.
+     - hold_error_mismatch; noise prints the false-trigger rate
+   * - R4
+     - One n+ diffusion on the hold node leaks 71 fA at 70 C; default gmin
+       adds 1.25 pA.
+     - blocks
+     - gmin 1e-15 in every deck; only PMOS diffusions on the hold node, in a
+       bootstrapped well.
+     - droop at 70 C, every corner
+   * - R5
+     - At 0.1 pA and 70 C, junction current into the input exceeds the
+       detector leakage and the charge amplifier collapses.
+     - blocks
+     - Mf's well at its source, shared minimal drain (38 fA at 70 C).
+     - chain at 0.1 pA at every corner
+   * - R6
+     - 6% Mf-to-Mpz mismatch leaves 1% INL at 3 sigma.
+     - costs margin
+     - Mf 120 um2 of gate, Mpz 60 separate units.
+     - inl_mismatch (pending until the model exists)
+   * - R7
+     - The tracking loop's gm rises a thousandfold while charging; 4 degrees
+       of margin at 3.2 uA.
+     - blocks
+     - Cascoded amplifier output drives the one-way device as a current.
+     - stability: tracking loop at rest, 0.4 uA and 3.2 uA
+   * - R8
+     - At fast_hot the MIM's -14% raises the 30000 e amplitude to 0.93 V.
+     - minor
+     - Every-corner window 0.60 to 1.00 V; typical window 0.76 to 0.84 V.
+     - function, function_tt
+   * - R9
+     - A pt_sel or trim change at 10 pA steps the baseline and can trigger
+       a hold.
+     - minor
+     - pt_sel and trim are static; the firmware waits and clears after a
+       change.
+     - datasheet read sequence (not written yet)
+
+2. Second review
+================
+
+The second review found the following cases. Each is taken into the design
+or listed as pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - C1
+     - The baseline holder cannot both ignore a large pulse and settle within
+       the 2 ms wait after a pt_sel change.
+     - blocks
+     - The holder slews at most 5 mV/ms (0.2 nA into 40 pF). Its DC path is
+       independent of pt_sel, but bank mismatch between the settings moves
+       the baseline by about 130 mV at a change (shaper_pulse), which the
+       holder removes with a 14 ms time constant; the wait after a change
+       must be set from that.
+     - pending: a live pt_sel change bench
+   * - C2
+     - INL is judged only on the model, so a compressing transistor channel
+       passes.
+     - blocks
+     - The inl rows will take the worse of the model and the transistor
+       channel at 1000 to 30000 e.
+     - pending with the model
+   * - C3
+     - A 5 mV baseline tolerance is three times the 1.6 mV that the trigger
+       budget allows.
+     - blocks
+     - Baseline holder cascoded: within 0.4 mV at tt and 3.5 mV at the
+       extreme corners (shaper_pulse).
+     - pending: baseline and comparator offset rows
+   * - C4
+     - Re-arm and trigger share one threshold, so noise on a slow tail
+       re-triggers.
+     - blocks
+     - Separate re-arm comparator at about 250 e.
+     - pdh_thresh (block bench)
+   * - C5
+     - When lockout falls during a pulse, the tail is held.
+     - blocks
+     - The falling edge of lockout starts the clear interlock.
+     - pdh_seq (block bench)
+   * - C6
+     - The pedestal frozen from a one-way node rides on noise peaks.
+     - costs margin
+     - The pedestal is read with lockout raised while clear is high; lockout
+       wins over clear.
+     - chain and hold read the pedestal this way
