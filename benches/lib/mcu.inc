@@ -21,7 +21,7 @@ stm   tm    0     arm   0     mcu_switch
 .func mcu_window(x, start, width) {mcu_ramp(x - start) - mcu_ramp(x - start - width)}
 bclr  clrd  0     v = v(vdd)*max(v(pclr), mcu_window(v(tm), c0, 20))
 block lckd  0     v = v(vdd)*v(plck)
-bsmp  sample 0    v = (v(arm) < 0.5)*max(v(pwin), mcu_window(v(tm), s1, 2) + (s2 > 0 ? mcu_window(v(tm), s2, 2) : 0))
+bsmp  sample 0    v = max(v(pwin), (v(arm) < 0.5)*(mcu_window(v(tm), s1, 2) + (s2 > 0 ? mcu_window(v(tm), s2, 2) : 0)))
 bemp  empty 0     v = mcu_window(v(tm), s1 - 0.5, 0.4) + (s2 > 0 ? mcu_window(v(tm), s2 - 0.5, 0.4) : 0)
 rclr  clrd  clear   1k
 rlck  lckd  lockout 1k
