@@ -40,6 +40,7 @@ LOOPS = [
 ]
 
 
+WORKERS = 3
 INSTANCE = {"csa": "xcsa", "gain": "xgain", "shaper": "xshaper", "pdh": "xpdh"}
 
 
@@ -59,7 +60,7 @@ def margin(spec, pt_sel, leakage, netlist, folder, index):
     forward_vector = loop.vector_name(text, subckts, instances, forward)
     back_vector = loop.vector_name(text, subckts, instances, back)
     source = "v." + ".".join(instances + ["v" + tag])
-    patched = Path(folder) / f"loop{index}.spice"
+    patched = Path(folder) / f"loop{index}_{pt_sel}_{leakage:.0e}.spice"
     patched.write_text(broken)
 
     def run(mode, volts, amps):
@@ -81,8 +82,7 @@ def margin(spec, pt_sel, leakage, netlist, folder, index):
         spice.run_deck(body, folder, name, netlist=False)
         return np.loadtxt(Path(folder) / f"{name}.txt", ndmin=2)
 
-    with ThreadPoolExecutor(max_workers=2) as pool:
-        volt, amp = pool.map(lambda args: run(*args), (("v", 1, 0), ("i", 0, 1)))
+    volt, amp = run("v", 1, 0), run("i", 0, 1)
     frequency = volt[:, 0]
     v_forward = volt[:, 1] + 1j * volt[:, 2]
     v_back = volt[:, 4] + 1j * volt[:, 5]
@@ -91,21 +91,29 @@ def margin(spec, pt_sel, leakage, netlist, folder, index):
     return loop.phase_margin(frequency, gain)
 
 
+def pdh_loops(folder):
+    """The pdh's own loop deck: tracking loop at three currents, buffer."""
+    deck = (ROOT / "benches" / "pdh_loop.sp").read_text().split("\n", 1)[1]
+    output = spice.run_deck(deck.replace(".end\n", "").rstrip(), folder, "pdh_loop")
+    return spice.parse_figures(output, ["pm_track_deg", "pm_buffer_deg"])
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     _, netlist_path = spice.sign_off_inputs()
     netlist = netlist_path.read_text()
-    worst = {}
-    for index, spec in enumerate(LOOPS):
-        for pt_sel, leakage in spec.settings:
-            pm, crossover = margin(spec, pt_sel, leakage, netlist, folder, index)
+    jobs = [(index, spec, pt_sel, leakage) for index, spec in enumerate(LOOPS)
+            for pt_sel, leakage in spec.settings]
+    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        pdh = pool.submit(pdh_loops, folder)
+        margins = list(pool.map(lambda job: margin(job[1], job[2], job[3], netlist, folder, job[0]), jobs))
+        worst = {}
+        for (index, spec, pt_sel, leakage), (pm, crossover) in zip(jobs, margins):
             label = f"{spec.figure[:-4]}_{index}_pt{pt_sel}_{leakage * 1e12:g}pa"
             print(f"{label}_deg = {pm:.2f}")
             print(f"{label}_hz = {crossover:.4g}")
             worst[spec.figure] = min(worst.get(spec.figure, 180.0), pm)
-    deck = (ROOT / "benches" / "pdh_loop.sp").read_text().split("\n", 1)[1]
-    output = spice.run_deck(deck.replace(".end\n", "").rstrip(), folder, "pdh_loop")
-    worst.update(spice.parse_figures(output, ["pm_track_deg", "pm_buffer_deg"]))
+        worst.update(pdh.result())
     for figure, value in worst.items():
         print(f"{figure} = {value:.2f}")
 
