@@ -68,3 +68,27 @@ def test_hold_error_rejects_missing_values():
         waves.hold_error_ratio([0.1], [0.1, 0.2])
     with pytest.raises(waves.WaveError):
         waves.hold_error_ratio([0.1], [-0.1])
+
+
+def test_recovery_of_a_known_exponential():
+    time = np.linspace(0, 50e-3, 5001)
+    error = np.where(time > 1e-3, 0.1 * np.exp(-(time - 1e-3) / 5e-3), 0.0)
+    result = waves.recovery(time, error, 1e-3, 1e-3)
+    assert result.step == pytest.approx(0.1, rel=1e-2)
+    assert result.tau == pytest.approx(5e-3, rel=1e-2)
+    # 5 ms ln(100) = 23 ms
+    assert result.settle == pytest.approx(23.0e-3, rel=2e-2)
+    assert result.slew == pytest.approx(0.1 / 5e-3, rel=2e-2)
+
+
+def test_recovery_extrapolates_past_the_record():
+    time = np.linspace(0, 10e-3, 2001)
+    error = np.where(time > 1e-3, -0.1 * np.exp(-(time - 1e-3) / 5e-3), 0.0)
+    assert waves.recovery(time, error, 1e-3, 1e-3).settle == pytest.approx(23.0e-3, rel=2e-2)
+
+
+def test_recovery_refuses_a_growing_error():
+    time = np.linspace(0, 10e-3, 2001)
+    error = np.where(time > 1e-3, 1e-3 * np.exp((time - 1e-3) / 5e-3), 0.0)
+    with pytest.raises(waves.WaveError):
+        waves.recovery(time, error, 1e-3, 1e-4)

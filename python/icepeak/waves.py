@@ -3,6 +3,8 @@
 # =============================================================================
 """Waveform measurements on sampled (time, value) arrays."""
 
+from dataclasses import dataclass
+
 import numpy as np
 
 
@@ -84,3 +86,44 @@ def hold_error_ratio(held, peaks, floor_volts=1.5e-3, fraction=0.01):
         raise WaveError("every peak must lie above the pedestal")
     limit = np.maximum(fraction * peaks, floor_volts)
     return float(np.max(np.abs(held - peaks) / limit))
+
+
+@dataclass
+class Recovery:
+    step: float
+    slew: float
+    tau: float
+    settle: float
+
+
+def recovery(time, error, start, band):
+    """Step, slew and settling of an error that decays back to zero.
+
+    step: largest |error| after start. slew: largest |d error/dt| in V/s
+    after the error has reached its largest value (the holder's limit, not
+    the step itself). tau from the last two fifths of the record, where the
+    decay is taken as exponential; settle: time from start until |error|
+    falls inside band, from the record or extrapolated with tau.
+    """
+    time, error = _check(time, error)
+    after = time > start
+    if after.sum() < 10:
+        raise WaveError("too few points after the start")
+    t, e = time[after], error[after]
+    top = int(np.argmax(np.abs(e)))
+    step = float(np.abs(e[top]))
+    if step <= band:
+        return Recovery(step, 0.0, 0.0, 0.0)
+    slope = np.abs(np.diff(e[top:]) / np.diff(t[top:])) if top < e.size - 2 else np.array([0.0])
+    slew = float(slope.max())
+    a, b = t[-1] - 0.4 * (t[-1] - t[top]), t[-1]
+    ea, eb = abs(np.interp(a, t, e)), abs(np.interp(b, t, e))
+    inside = np.nonzero(np.abs(e) <= band)[0]
+    if inside.size and np.all(np.abs(e[inside[0]:]) <= band):
+        settle = float(t[inside[0]] - start)
+        tau = float((b - a) / np.log(ea / eb)) if ea > eb > 0 else 0.0
+        return Recovery(step, slew, tau, settle)
+    if not ea > eb > 0:
+        raise WaveError("the error does not decay: no settling time")
+    tau = float((b - a) / np.log(ea / eb))
+    return Recovery(step, slew, tau, float(b - start + tau * np.log(eb / band)))
