@@ -17,7 +17,7 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     columns = spice.read_columns(folder / "ptswitch_wave.txt", ["error"])
     try:
-        result = waves.recovery(columns["time"], columns["error"], SWITCH, 1e-3)
+        result = waves.recovery(columns["time"], columns["error"], SWITCH, 1e-3, holdoff=0.5e-3)
     except waves.WaveError as error:
         print(f"ptswitch: {error}")
         sys.exit(1)

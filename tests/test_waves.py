@@ -92,3 +92,11 @@ def test_recovery_refuses_a_growing_error():
     error = np.where(time > 1e-3, 1e-3 * np.exp((time - 1e-3) / 5e-3), 0.0)
     with pytest.raises(waves.WaveError):
         waves.recovery(time, error, 1e-3, 1e-4)
+
+
+def test_recovery_slew_leaves_out_the_holdoff():
+    time = np.linspace(0, 20e-3, 4001)
+    fast = np.where(time > 1e-3, 0.1 * np.exp(-(time - 1e-3) / 20e-6), 0.0)
+    slow = np.where(time > 1e-3, 0.05 * np.exp(-(time - 1e-3) / 10e-3), 0.0)
+    result = waves.recovery(time, fast + slow, 1e-3, 1e-3, holdoff=0.5e-3)
+    assert result.slew == pytest.approx(0.05 / 10e-3 * np.exp(-0.05), rel=0.05)

@@ -96,12 +96,12 @@ class Recovery:
     settle: float
 
 
-def recovery(time, error, start, band):
+def recovery(time, error, start, band, holdoff=0.0):
     """Step, slew and settling of an error that decays back to zero.
 
     step: largest |error| after start. slew: largest |d error/dt| in V/s
-    after the error has reached its largest value (the holder's limit, not
-    the step itself). tau from the last two fifths of the record, where the
+    from holdoff after the largest error on, so that the fast response to
+    the step itself is left out and the holder's limit remains. tau from the last two fifths of the record, where the
     decay is taken as exponential; settle: time from start until |error|
     falls inside band, from the record or extrapolated with tau.
     """
@@ -114,8 +114,10 @@ def recovery(time, error, start, band):
     step = float(np.abs(e[top]))
     if step <= band:
         return Recovery(step, 0.0, 0.0, 0.0)
-    slope = np.abs(np.diff(e[top:]) / np.diff(t[top:])) if top < e.size - 2 else np.array([0.0])
-    slew = float(slope.max())
+    late = np.nonzero(t >= t[top] + holdoff)[0]
+    if late.size < 3:
+        raise WaveError("too few points after the holdoff")
+    slew = float(np.max(np.abs(np.diff(e[late]) / np.diff(t[late]))))
     a, b = t[-1] - 0.4 * (t[-1] - t[top]), t[-1]
     ea, eb = abs(np.interp(a, t, e)), abs(np.interp(b, t, e))
     inside = np.nonzero(np.abs(e) <= band)[0]
