@@ -202,7 +202,7 @@ xbn1 bn1  nb   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 
 xbp1 bn1  bn1  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=25 mult=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbp2 bn2  bn1  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbn2 bn2  bn2  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbn3 btl  bn2  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=2.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbn3 btl  bn2  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * input pair W.L 200 um2 each: offset under 0.4 mV rms; cascoded for a
 * gain near 1e4, so the baseline error stays well under 1 mV
 xbm1 bd1  vref btl  vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58
