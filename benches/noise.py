@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from icepeak import channel, noise, spice, waves  # noqa: E402
+from icepeak import bench, channel, noise  # noqa: E402
 
 ELECTRONS = 10000
 THRESHOLD_E = 570
@@ -35,8 +35,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SpiceError, waves.WaveError, ValueError) as error:
-        print(f"noise: {error}")
-        sys.exit(1)
+    bench.run(main, "noise")

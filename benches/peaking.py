@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from icepeak import channel, spice, waves  # noqa: E402
+from icepeak import bench, channel  # noqa: E402
 
 
 def main():
@@ -24,8 +24,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SpiceError, waves.WaveError, ValueError) as error:
-        print(f"peaking: {error}")
-        sys.exit(1)
+    bench.run(main, "peaking")

@@ -13,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from icepeak import benchlib, channel, loop, spice  # noqa: E402
+from icepeak import bench, benchlib, channel, loop, spice  # noqa: E402
 
 
 @dataclass
@@ -119,8 +119,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (spice.SpiceError, loop.LoopError, ValueError, OSError) as error:
-        print(f"stability: {error}")
-        sys.exit(1)
+    bench.run(main, "stability")

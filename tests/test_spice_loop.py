@@ -138,3 +138,15 @@ def test_middlebrook_with_an_ideal_driver_gives_the_voltage_ratio():
     v_return = np.array([-40.0, -40.0], dtype=complex)
     gain = loop.loop_gain(v_forward, v_return, np.array([1.0, 1.0], dtype=complex))
     assert gain.real == pytest.approx([40.0, 40.0])
+
+
+def test_bench_run_exits_on_a_failed_measurement(capsys):
+    from icepeak import bench
+
+    def broken():
+        raise spice.SpiceError("enc_5us_e is not a number")
+
+    with pytest.raises(SystemExit) as stop:
+        bench.run(broken, "noise")
+    assert stop.value.code == 1
+    assert "noise: enc_5us_e is not a number" in capsys.readouterr().out
