@@ -3,12 +3,15 @@
 * pdh_loop.sp  tracking and buffer loop gain, Middlebrook injection
 * =============================================================================
 .option gmin=1e-15
-* input levels 0.45, 0.9 and 1.4 V: pmos pair, both pairs, nmos pair
-.param vin = 0.45
+* input levels: the corner's baseline (pmos pair), 0.9 V (both pairs) and
+* 1.4 V (nmos pair)
+.param vin  = 0.45
+.param vlow = {vdd < 1.75 ? 0.41 : vdd > 1.85 ? 0.52 : 0.45}
 
 vdd     vdd     0       {vdd}
 vref    vref    0       0.45
 vin     in      0       {vin}
+vlow    low     0       {vlow}
 vclr    clear   0       0
 vlck    lockout 0       0
 vrst    reset   0       0
@@ -53,6 +56,9 @@ vx6     j6      out6    dc 0
 vy6     j6      xdut6.bf dc 0
 iz6     0       j6      dc 0 ac 1
 
+* A failed crossing search leaves the preset -1 kHz and 0 deg, which then
+* counts as the worst margin.
+
 * latches start armed-for-trigger (ready, not armed, not holding)
 .nodeset v(xdut1.rdy)=1.8 v(xdut1.rdyb)=0 v(xdut1.arm)=0 v(xdut1.armb)=1.8 v(xdut1.hq)=0 v(xdut1.hqb)=1.8 v(xdut1.dly)=1.8
 .nodeset v(xdut2.rdy)=1.8 v(xdut2.rdyb)=0 v(xdut2.arm)=0 v(xdut2.armb)=1.8 v(xdut2.hq)=0 v(xdut2.hqb)=1.8 v(xdut2.dly)=1.8
@@ -64,12 +70,20 @@ iz6     0       j6      dc 0 ac 1
 .control
 let pm_track = 180
 let pm_buf   = 180
-foreach level 0.45 0.9 1.4
-  alter vin dc = $level
+let levels = vector(3)
+let levels[0] = @vlow[dc]
+let levels[1] = 0.9
+let levels[2] = 1.4
+let n = 0
+while n < 3
+  let level = levels[n]
+  alter vin dc = $&level
   foreach cur 0 0.4u 3.2u
     alter ifrc1 dc = $cur
     alter ifrc2 dc = $cur
     ac dec 40 100 1g
+    let fc_track = -1
+    let ph_track = -180
     let tv  = -v(xdut1.h)/v(xdut1.hf)
     let ti  = -i(vx2)/i(vy2)
     let t   = (tv*ti - 1)/(tv + ti + 2)
@@ -79,7 +93,7 @@ foreach level 0.45 0.9 1.4
     meas ac ph_track find tph when tdb=0 fall=1
     let pm_now = 180 + ph_track
     let fc_now = fc_track/1e3
-    echo "track at $level V, $cur A: crossing $&fc_now kHz, margin $&pm_now deg"
+    echo "track at $&level V, $cur A: crossing $&fc_now kHz, margin $&pm_now deg"
     if pm_now < pm_track
       let pm_track = pm_now
     end
@@ -90,6 +104,10 @@ foreach level 0.45 0.9 1.4
   let t3   = (tv3*ti4 - 1)/(tv3 + ti4 + 2)
   let tdb3 = db(t3)
   let tph3 = 180/pi*cph(t3)
+  let fc_load = -1
+  let ph_load = -180
+  let fc_free = -1
+  let ph_free = -180
   meas ac fc_load when tdb3=0 fall=1
   meas ac ph_load find tph3 when tdb3=0 fall=1
   let tv5  = -v(out5)/v(xdut5.bf)
@@ -103,13 +121,14 @@ foreach level 0.45 0.9 1.4
   let pm_free = 180 + ph_free
   let fc_load_khz = fc_load/1e3
   let fc_free_khz = fc_free/1e3
-  echo "buffer at $level V: loaded $&fc_load_khz kHz $&pm_load deg, free $&fc_free_khz kHz $&pm_free deg"
+  echo "buffer at $&level V: loaded $&fc_load_khz kHz $&pm_load deg, free $&fc_free_khz kHz $&pm_free deg"
   if pm_load < pm_buf
     let pm_buf = pm_load
   end
   if pm_free < pm_buf
     let pm_buf = pm_free
   end
+  let n = n + 1
 end
 
 let pm_track_deg  = pm_track

@@ -103,10 +103,16 @@ xtph  th   th   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=2   ad=1.16  as=1.
 xtpm  ta   th   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
 xtpc  tc   tc   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=4    l=2   ad=1.16  as=1.16  pd=8.58   ps=8.58
 * Output at 6x the diode currents (3 uA at rest, 6 uA from one pair fully
-* steered). The source is not cascoded so that s reaches vdd - 0.15 V, the
-* top of h plus xow's turn-on; l = 2 keeps its conductance near 0.2 uS,
-* below the bypass capacitor's admittance at the crossing.
-xtso  so   tc   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=24   l=2   ad=6.96  as=6.96  pd=48.58  ps=48.58
+* steered). Both sides are cascoded: s follows h over 1 V, and without the
+* source cascode the offset moved 5 mV per volt of input. The source
+* cascode leaves saturation only while s is driven far above h on a fast
+* rise, where it merely limits the slew.
+xtso  sc   tc   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=24   l=2   ad=6.96  as=6.96  pd=48.58  ps=48.58
+xtsoc so   vcp  sc   vdd sky130_fd_pr__pfet_01v8_lvt w=24   l=0.5 ad=6.96  as=6.96  pd=48.58  ps=48.58
+* Cascode gate: 0.25 uA into a long diode, about vdd - 0.65 V, leaves xtso
+* 0.3 V at slow_cold and its cascode saturated up to s = vdd - 0.3 V.
+xcpn  vcp  vnb  vss  vss sky130_fd_pr__nfet_01v8_lvt w=1    l=2   ad=0.29  as=0.29  pd=2.58   ps=2.58
+xcpp  vcp  vcp  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.5  l=8   ad=0.145 as=0.145 pd=1.58   ps=1.58
 xtsic so   vcn  sn   vss sky130_fd_pr__nfet_01v8_lvt w=30   l=0.5 ad=8.7   as=8.7   pd=60.58  ps=60.58
 xtsi  sn   ta   vss  vss sky130_fd_pr__nfet_01v8_lvt w=60   l=2   ad=17.4  as=17.4  pd=120.58 ps=120.58
 * sink cascode gate: 0.25 uA diode, leaves s free down to 0.3 V
@@ -170,9 +176,10 @@ xwma  wb   wb   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2   ad=0.29  as=0
 xwmb  wf   wb   vdd  vdd  sky130_fd_pr__pfet_01v8_lvt w=1    l=2   ad=0.29  as=0.29  pd=2.58   ps=2.58
 
 * ---- peak, trigger and re-arm comparators ----------------------------------
-* xpks: 0.42 um against the 1 um of the vnl sinks, so peak rises once the
-* sense copy falls below 0.42 x 2.5 nA, about 30 mV of s below its rest
-xpks  p1   p1   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4   ad=0.122 as=0.122 pd=1.42   ps=1.42
+* xpks: W/L 0.175 against xrn2's 0.25, so peak rises once the
+* sense copy falls below 0.7 x 2.5 nA, about 13 mV of s below its rest.
+* Short for its ratio: p1 settles on nA, and its gate area set the delay.
+xpks  p1   p1   vss  vss  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2.4 ad=0.122 as=0.122 pd=1.42   ps=1.42
 * 1 um fingers: p1 settles on nA, so its capacitance sets the delay after
 * a peak
 xcpk  vdd vss vnl p1 peak ib              pdh_comp ma=1 mb=1 w=1
