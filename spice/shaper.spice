@@ -36,6 +36,9 @@ xrz  o1   cz  vss sky130_fd_pr__res_high_po w=0.35 l=20
 xm1  d1   a    tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2  g    ref  tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm5  tail pb   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* 0.4 uA more at 5 us: the conveyor lag then stays small against 2.5 us
+xm6  tl2  pb   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xm7  tail pt   tl2  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm3  d1   d1   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm4  g    d1   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcm  g    a   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
@@ -165,7 +168,7 @@ xcrx prx  vcn  srx  vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=2 mult=2 ad=0.29 as=0.
 xtrx vdd  prx  x    vcp shaper_turn
 
 * ---- integrator 1 ----
-xa1  vdd  vss  vref s1   v1   ib shaper_opamp cc=30
+xa1  vdd  vss  vref s1   v1   ib shaper_opamp cc=21
 xc1i s1   v1  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xr1  v1   a1   t0n t1n t2n vss shaper_rp lseg=44.2
 xcv1 vdd  vss  a1   vref g1 vcn pt_sel ptn ib shaper_conv
@@ -180,7 +183,7 @@ xo12 s12  g1   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=6 mult=6 ad=0.29 as=0.
 xc12 s2   vcn  s12  vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=6 mult=6 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- integrator 2 ----
-xa2  vdd  vss  vref s2   out  ib shaper_opamp cc=30
+xa2  vdd  vss  vref s2   out  ib shaper_opamp cc=21
 xc2i s2   out sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
 xr2  out  a2   t0n t1n t2n vss shaper_rp lseg=81.1
 xcv2 vdd  vss  a2   vbl  g2 vcn pt_sel ptn ib shaper_conv
