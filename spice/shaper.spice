@@ -213,13 +213,15 @@ xbm2 bd2  out  btl  vss sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58
 xbc1 bc1  vcb  bd1  vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbc2 vbl  vcb  bd2  vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * The cascode gate rides one PMOS Vsg above vref, so the pair keeps its
-* drain-source voltage when vref (PTAT) rises and vcn falls at 70 C.
+* drain-source voltage when vref (PTAT) rises and vcn falls at 70 C. The
+* mirror is standard-vt: an lvt mirror at 0.2 nA and 70 C sits at 0.09 V Vsg
+* and leaves its diode side out of saturation.
 xbf1 vss  vref vcb  vcb sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbf2 vcb  ib   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbk1 bc1  vcp  bp1  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbk2 vbl  vcp  bp2  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbm3 bp1  bc1  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbm4 bp2  bc1  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbm3 bp1  bc1  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbm4 bp2  bc1  vdd  vdd sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xcbl vbl  vss sky130_fd_pr__cap_mim_m3_1 w=100 l=100 m=2
 
 .ends shaper
