@@ -47,7 +47,7 @@ xsnk  o    vbn  vss  vss sky130_fd_pr__nfet_01v8     w=2   l=2   ad=0.58 as=0.58
 
 * compensation, Cc 0.17 pF with Rz 0.2 MOhm
 xrz   n1   z    vss sky130_fd_pr__res_high_po w=0.35 l=220
-xcc   z    o    sky130_fd_pr__cap_mim_m3_1 w=9 l=9
+xcc   z    o    sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 .ends gain_ota
 
 * -----------------------------------------------------------------------------

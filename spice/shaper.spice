@@ -36,9 +36,6 @@ xrz  o1   cz  vss sky130_fd_pr__res_high_po w=0.35 l=20
 xm1  d1   a    tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm2  g    ref  tail vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xm5  tail pb   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 0.4 uA more at 5 us: the conveyor lag then stays small against 2.5 us
-xm6  tl2  pb   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xm7  tail pt   tl2  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm3  d1   d1   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xm4  g    d1   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcm  g    a   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
