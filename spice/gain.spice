@@ -45,7 +45,7 @@ xsnk  o    vbn  vss  vss sky130_fd_pr__nfet_01v8     w=2   l=2   ad=0.58 as=0.58
 * xcs: gm 26 uS at 1.8 uA; L 2 keeps n1 low enough for the load at fast_hot
 * xsnk: class A sink, 6 units cover the 0.6 uA divider current at 0.5 V out
 
-* compensation, Cc 0.17 pF with Rz 0.2 MOhm
+* compensation, Cc 0.25 pF with Rz 0.2 MOhm: 60 deg with Cd and x as load
 xrz   n1   z    vss sky130_fd_pr__res_high_po w=0.35 l=220
 xcc   z    o    sky130_fd_pr__cap_mim_m3_1 w=11.2 l=11.2
 .ends gain_ota
