@@ -76,10 +76,13 @@ its own.
 8. Comparator kickback into vref_s
 ==================================
 
-While the pdh comparators switch during a pulse, vref_s moves by 9 mV. With
-the pdh fed from a separate ideal reference it moves by 0.8 mV (chain, run by
-hand with the pdh reference split off). The pdh's reference input is being
-isolated; until then the row hold_error carries the effect.
+While the pdh comparators switched during a pulse, vref_s moved by 9 mV; with
+the pdh fed from a separate ideal reference it moved by 0.8 mV (chain, run by
+hand with the pdh reference split off). The trigger and re-arm comparators had
+their load diode on the input side, so a large input left the tail current
+nowhere to go, the tail node rose to vdd and the vref devices dumped their
+channel charge into vref. vref now sits on the diode side, and the kick is
+0.45 mV (pdh_hold, tt).
 
 9. Bias-line noise in the charge amplifier
 ==========================================
@@ -106,10 +109,63 @@ The shaper gave 0.82 V alone but 0.73 V in the channel: x carries about
 The second integrator's gain was raised from 3.33 to 3.64 (Rp_2 1.15 MOhm,
 C2 0.54 pF), and the held amplitude is 0.78 V (chain).
 
-12. Gain stage phase margin in the channel
-==========================================
+12. Gain stage slow, then short of margin
+=========================================
 
-The gain stage was sped up (2 uA tail, 0.5 pF Miller capacitor) because its
-0.9 us settling stretched the 5 us peaking time. In the channel its loop then
-has 36 degrees (stability). A second cut of the gain stage is in work; the
-row pm_gain is on the pending list until it is met.
+The first gain stage settled in 0.9 us, which stretched the 5 us peaking
+time. Its large input pair sat behind the 222 kOhm divider and made a pole
+near 2 MHz, and the unity buffer behind R1 moved 5 to 10 mV at each R1
+current step. The second cut halves the divider, uses a smaller lvt input
+pair with cascodes and a super source follower for the reference, and settles
+to 0.5% in 0.3 us (gain_step). In the channel, with Cd and x as its load, its
+margin was 42 degrees at slow_cold with a 0.17 pF Miller capacitor; 0.25 pF
+gives 67 degrees (stability, slow_cold).
+
+13. Baseline 8.6 mV high at fast_hot
+====================================
+
+At 70 C the baseline holder's NMOS pair, at 0.2 nA, lost its drain-source
+voltage: vref_s (PTAT) rose to 0.52 V while the cascode bias vcn fell. Its
+lvt PMOS mirror sat at 0.09 V of Vsg, out of saturation on the diode side.
+The baseline stood 8.6 mV above vref_s (baseline, fast_hot), above the pdh's
+re-arm level, so the channel never re-armed and held nothing (chain,
+fast_hot). The cascode gate now rides one PMOS Vsg above vref and the mirror
+is standard-vt; the baseline error is under 0.02 mV at every corner
+(baseline).
+
+14. Peaking-time ratio 7.44 at slow_cold
+========================================
+
+Fixed delays in the 5 us path (integrator opamps near 470 kHz, conveyors,
+gain stage) lengthen the 5 us peaking time but hardly the 40 us one, so the
+ratio fell to 7.44 at slow_cold, and the trim could not bring the 5 us time
+below 5.39 us (peaking). The integrator Miller capacitors were halved to
+0.9 pF, which gives 7.99 and 5.01 us at slow_cold. A doubled conveyor OTA
+tail at 5 us was tried as well and taken out again: it left the conveyor
+loops with 30 degrees at slow_cold (stability).
+
+15. Baseline holder slew after a pt_sel change
+==============================================
+
+A live change from 5 us to 40 us moves the baseline by about 275 mV, because
+the bank ratios of the two settings differ by a few percent. The holder then
+slewed at 12 mV/ms, too fast to ignore a 40 us pulse of 180 us. Its tail was
+cut to about 0.1 nA (L 4 um), for 7.6 mV/ms (ptswitch). The holder then needs
+over 100 ms to settle after a change, which sets the firmware's wait.
+
+16. Held peak low and late
+==========================
+
+The first peak detect-and-hold used PMOS input pairs only, which stop near
+1.2 V at 1.71 V, and its peak comparator had 9 mV of margin at rest, so at
+slow_cold a pulse could be held at the trigger crossing. The second cut has
+complementary pairs and arms only while the peak comparator reads no peak.
+The hold still came 0.6 to 1.9 us after the peak, because the sense copy of
+the one-way device settles on nanoamperes, and meanwhile s fell and pulled
+the hold node down through the s-to-h capacitor; the tracking amplifier's
+offset also moved 5 mV per volt of input with its output current source
+uncascoded. The third cut cascodes that source and speeds the peak
+comparator. The held error is within limits at tt and slow_cold but not at
+fast_hot (hold, fast_hot, 5 us: error ratio 1.90), where the one-way
+device's gate bias copy does not saturate at 70 C and leaks back while the
+peak is decided.
