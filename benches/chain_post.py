@@ -22,7 +22,7 @@ def main():
     except waves.WaveError as error:
         print(f"chain: no held value: {error}")
         sys.exit(1)
-    peak = readout.shaper_peaks(columns, [EVENT])[0]
+    peak = readout.shaper_peaks(columns, [EVENT], reference_time=result.pedestal_time)[0]
     print(f"pedestal_v = {result.pedestal:.6f}")
     print(f"shaper_peak_v = {peak:.6f}")
     print(f"held_v = {result.held[0]:.6f}")

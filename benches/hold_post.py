@@ -24,10 +24,15 @@ def main():
     except waves.WaveError as error:
         print(f"hold: no held values: {error}")
         sys.exit(1)
-    peaks = readout.shaper_peaks(columns, events)
+    # the held value less the pedestal against the shaper peak above its
+    # level at the pedestal read; the shaper's own baseline shift before each
+    # event is printed apart, since the pdh holds it along with the peak
+    peaks = readout.shaper_peaks(columns, events, reference_time=result.pedestal_time)
+    local = readout.shaper_peaks(columns, events)
     print(f"pedestal_v = {result.pedestal:.6f}")
-    for electrons, held, peak in zip(ELECTRONS, result.held, peaks):
+    for electrons, held, peak, own in zip(ELECTRONS, result.held, peaks, local):
         print(f"err_{electrons}_mv = {(held - peak) * 1e3:.4f}")
+        print(f"shift_{electrons}_mv = {(peak - own) * 1e3:.4f}")
     print(f"error_ratio = {waves.hold_error_ratio(result.held, peaks):.4f}")
 
 

@@ -63,3 +63,14 @@ def test_shaper_peaks_are_above_each_baseline():
     columns = bench([100e-6, 250e-6], [0.8, 0.0267])
     peaks = readout.shaper_peaks(columns, [100e-6, 250e-6])
     assert peaks == pytest.approx([0.8, 0.0267], rel=1e-3)
+
+
+def test_shaper_peaks_against_the_pedestal_level():
+    columns = bench([100e-6, 250e-6], [0.8, 0.0267])
+    # a 2 mV baseline step between the pedestal read and the second event
+    columns["shaper"][columns["time"] > 200e-6] += 2e-3
+    result = readout.readout(columns, VDD, [100e-6, 250e-6])
+    pedestal_referred = readout.shaper_peaks(columns, [100e-6, 250e-6], reference_time=result.pedestal_time)
+    local = readout.shaper_peaks(columns, [100e-6, 250e-6])
+    assert pedestal_referred == pytest.approx([0.8, 0.0287], rel=1e-3)
+    assert local == pytest.approx([0.8, 0.0267], rel=1e-3)

@@ -11,6 +11,7 @@ from . import waves
 @dataclass
 class Readout:
     pedestal: float
+    pedestal_time: float
     held: list
     holds: list
     samples: list
@@ -66,16 +67,23 @@ def readout(columns, vdd, events):
         if len(after) != 1:
             raise waves.WaveError(f"{len(after)} samples after the hold at {hold:.4g} s")
         held.append(samples[after[0]] - samples[0])
-    return Readout(samples[0], held, holds, samples)
+    return Readout(samples[0], ends[0], held, holds, samples)
 
 
-def shaper_peaks(columns, events, baseline_before=1e-6):
-    """Shaper peak above its own baseline (just before each event)."""
+def shaper_peaks(columns, events, reference_time=None, baseline_before=1e-6):
+    """Shaper peak of each event above a reference level.
+
+    With reference_time, the level is the shaper output at that time (the
+    pedestal read), so that the peak and the held value minus the pedestal
+    share one zero. Without it, each peak is taken above the shaper output
+    just before its own event.
+    """
     time = columns["time"]
     bounds = list(events[1:]) + [time[-1]]
     peaks = []
     for event, bound in zip(events, bounds):
-        base = waves.value_at(time, columns["shaper"], event - baseline_before)
+        when = reference_time if reference_time is not None else event - baseline_before
+        base = waves.value_at(time, columns["shaper"], when)
         _, top = waves.peak(time, columns["shaper"], event, bound)
         peaks.append(top - base)
     return peaks
