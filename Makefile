@@ -6,7 +6,7 @@ CONFIG  := signoff/icepeak.toml
 PYTHON  ?= python3
 TYPICAL := chain peaking noise
 
-.PHONY: all tools check test signoff pending gmid clean
+.PHONY: all tools check test signoff pending blocks gmid clean
 
 # channel at the typical corner
 all: tools
@@ -37,6 +37,16 @@ signoff: tools
 pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
+
+# block benches at tt, from a configuration written here
+BLOCKS := bias_dc csa_step csa_loop csa_noise gain_step gain_loop shaper_pulse \
+          pdh_hold pdh_loop pdh_droop pdh_dc
+blocks: tools
+	@printf 'include = "signoff/icepeak.limits.toml"\n[library]\ncells = ["bias", "csa", "gain", "shaper", "pdh"]\nschematic = "spice/{cell}.spice"\n[spice]\noptions = "gmin=1e-15 abstol=1e-16"\n' > build/blocks.toml
+	@for bench in $(BLOCKS); do printf '[[bench]]\nname = "%s"\ndeck = "benches/%s.sp"\n' $$bench $$bench >> build/blocks.toml; done
+	@for bench in $(BLOCKS); do \
+		signoff sim build/blocks.toml $$bench --corner tt --samples 0 --out build/blocks/$$bench 2>&1 | grep -v '^Not a sign-off'; \
+	done
 
 # gm/ID tables, generated
 gmid:
