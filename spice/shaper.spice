@@ -27,8 +27,10 @@ xrz  o1   cz  vss sky130_fd_pr__res_high_po w=0.35 l=20
 * -----------------------------------------------------------------------------
 * Conveyor: holds node a at ref and sinks its current through the divider bank
 * -----------------------------------------------------------------------------
-* The bank is 12 units (5 us) plus 84 units whose gates are switched in at
-* 40 us. Outputs are units of the same size sharing gate g and cascode vcn.
+* The bank is 12 units (5 us) plus 82 units whose gates are switched in at
+* 40 us. 82 and not 84: the 5 us path carries about 2% of fixed delay
+* (amplifiers, conveyors, gain stage), so the ratio of the peaking times comes
+* out near 8 with the 40 us time constants 2% short of 8 times. Outputs are units of the same size sharing gate g and cascode vcn.
 * cm from g to a is a Miller capacitor: it sets the loop's crossover near
 * 1.5 MHz whatever the bank current, which rises fourfold with the signal.
 .subckt shaper_conv vdd vss a ref g vcn pt ptn pb
@@ -42,9 +44,9 @@ xcm  g    a   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 * divider bank, unit W 1 L 4 (gm/ID 18 to 24 from 5 to 70 nA a unit)
 xb1  s1   g    vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc1  a    vcn  s1   vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb8  s8   g8   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=84 mult=84 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc8  a    vcn  s8   vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=84 mult=84 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The 84-unit gates leave g at 5 us, so the loop there sees a fifth of the gate load.
+xb8  s8   g8   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=82 mult=82 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc8  a    vcn  s8   vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=82 mult=82 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The 82-unit gates leave g at 5 us, so the loop there sees a fifth of the gate load.
 xg8n g    pt   g8   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xg8p g    ptn  g8   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xg8o g8   ptn  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -107,9 +109,9 @@ xmp  out  in   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 * and s2 by unit counts, so no offset current is needed there:
 *   x  : R = 6 Rp_x (2 units)      Cd + Cx 1.1 pF   tau 2.5 us at 5 us
 *   s1 : Rin = 2 Rp_x (6 units)    Rf = 4 Rp_1 (3)  C1 0.99 pF  gain 3.33
-*   s2 : Rin = 2 Rp_1 (6 units)    Rf = 4 Rp_2 (3)  C2 0.54 pF  gain 3.64
-* with Rp_x 379 k, Rp_1 631 k, Rp_2 1.15 M at trim code 3. The product of the
-* gains, 12.1, makes up for Cx and for the charge that Mf adds to Cf.
+*   s2 : Rin = 2 Rp_1 (6 units)    Rf = 4 Rp_2 (3)  C2 0.52 pF  gain 3.82
+* with Rp_x 379 k, Rp_1 631 k, Rp_2 1.21 M at trim code 3. The product of the
+* gains, 12.7, makes up for Cx and for the charge that Mf adds to Cf.
 .subckt shaper vdd vss in x out pt_sel trim0 trim1 trim2 vref ib
 
 * bias: ib is a 1 uA line; PMOS unit W 1 L 4 carries 50 nA
@@ -155,8 +157,8 @@ xcx1 s1   vcn  sx1  vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=6 mult=6 ad=0.29 as=0.
 xibr dr   ib   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrb1 sr1  dr   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrc1 dr   vcn  sr1  vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrb8 sr8  dr8  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=84 mult=84 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrc8 dr   vcn  sr8  vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=84 mult=84 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrb8 sr8  dr8  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=82 mult=82 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrc8 dr   vcn  sr8  vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=82 mult=82 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr8n dr   pt_sel dr8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xr8p dr   ptn  dr8  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xr8o dr8  ptn  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -181,8 +183,8 @@ xc12 s2   vcn  s12  vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=6 mult=6 ad=0.29 as=0.
 
 * ---- integrator 2 ----
 xa2  vdd  vss  vref s2   out  ib shaper_opamp cc=21
-xc2i s2   out sky130_fd_pr__cap_mim_m3_1 w=16.5 l=16.5
-xr2  out  a2   t0n t1n t2n vss shaper_rp lseg=81.1
+xc2i s2   out sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
+xr2  out  a2   t0n t1n t2n vss shaper_rp lseg=85.2
 xcv2 vdd  vss  a2   vbl  g2 vcn pt_sel ptn ib shaper_conv
 * standing current 2.0 uA, 0.4 uA above the balance at s2, so the baseline
 * holder's reference vbl sits near 0.87 V, inside its output range
