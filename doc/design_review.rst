@@ -65,7 +65,8 @@ The first review found the following cases.
      - The tracking loop's gm rises a thousandfold while charging; 4 degrees
        of margin at 3.2 uA.
      - blocks
-     - Cascoded amplifier output drives the one-way device as a current.
+     - The one-way device is driven as a current from the amplifier's
+       output stage, with a small capacitor from s to h.
      - stability: tracking loop at rest, 0.4 uA and 3.2 uA
    * - R8
      - At fast_hot the MIM's -14% raises the 30000 e amplitude to 0.93 V.
@@ -78,7 +79,7 @@ The first review found the following cases.
      - minor
      - pt_sel and trim are static; the firmware waits and clears after a
        change.
-     - datasheet read sequence (not written yet)
+     - datasheet read sequence (pending: the datasheet is not written yet)
 
 2. Second review
 ================
@@ -99,12 +100,13 @@ or listed as pending.
      - The baseline holder cannot both ignore a large pulse and settle within
        the 2 ms wait after a pt_sel change.
      - blocks
-     - The holder slews at most 5 mV/ms (0.2 nA into 40 pF). Its DC path is
-       independent of pt_sel, but bank mismatch between the settings moves
-       the baseline by about 130 mV at a change (shaper_pulse), which the
-       holder removes with a 14 ms time constant; the wait after a change
-       must be set from that.
-     - pending: a live pt_sel change bench
+     - The holder sets conveyor 2's reference, so its DC gain does not
+       depend on pt_sel. A live change still moves the baseline by about
+       275 mV (the bank ratios of the two settings differ by a few percent),
+       and the holder needs over 100 ms to remove it; the firmware's wait is
+       to be set from that. Its slew was cut to about 0.1 nA into 40 pF.
+     - ptswitch, row baseline_slew (8 mV/ms); unmet at tt and fast_hot, on
+       the pending list
    * - C2
      - INL is judged only on the model, so a compressing transistor channel
        passes.
@@ -116,23 +118,26 @@ or listed as pending.
      - A 5 mV baseline tolerance is three times the 1.6 mV that the trigger
        budget allows.
      - blocks
-     - Baseline holder cascoded: within 0.4 mV at tt and 3.5 mV at the
-       extreme corners (shaper_pulse).
-     - pending: baseline and comparator offset rows
+     - Baseline holder cascoded, its cascode gate referred to vref and its
+       mirror standard-vt: the baseline is within 0.02 mV of vref_s at every
+       corner. Comparator offsets at 3 sigma are not measured on their own.
+     - baseline, row baseline_error (1 mV); comparator offset on the pending
+       list
    * - C4
      - Re-arm and trigger share one threshold, so noise on a slow tail
        re-triggers.
      - blocks
-     - Separate re-arm comparator at about 250 e.
-     - pdh_thresh (block bench)
+     - Separate re-arm comparator at about 7 mV (260 e), trigger at
+       15.5 mV (580 e) at tt.
+     - pdh_thresh, rows trigger_level and rearm_level
    * - C5
      - When lockout falls during a pulse, the tail is held.
      - blocks
      - The falling edge of lockout starts the clear interlock.
-     - pdh_seq (block bench)
+     - pdh_seq, row lockout_release (no hold)
    * - C6
      - The pedestal frozen from a one-way node rides on noise peaks.
      - costs margin
      - The pedestal is read with lockout raised while clear is high; lockout
        wins over clear.
-     - chain and hold read the pedestal this way
+     - chain, hold and droop read the pedestal this way
