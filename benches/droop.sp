@@ -36,14 +36,25 @@ vrst    rstd    0   0
 rrst    rstd    reset  1k
 
 * ---- microcontroller ---------------------------------------------------------
-* pedestal: clear 0-25 us with lockout raised at 15 us, sample 27-29 us,
-* lockout released at 35 us; each event sampled 5 us and 1 ms after hold,
-* then cleared
-varm    arm     0   pwl(0 1 {t1-5u} 1 {t1-4.99u} 0 {t2-5u} 0 {t2-4.99u} 1 {t2-4u} 1 {t2-3.99u} 0)
-vpclr   pclr    0   pwl(0 1 25u 1 25.005u 0)
-vplck   plck    0   pwl(0 0 15u 0 15.005u 1 35u 1 35.005u 0)
-vpwin   pwin    0   pwl(0 0 27u 0 27.005u 1 29u 1 29.005u 0)
-xmcu    vdd hold arm pclr plck pwin clear lockout sample empty tm mcu_read s1=5 s2=1000 c0=1003
+* Fixed schedule, so that every window is a breakpoint: pedestal first (clear
+* 0-25 us, lockout 15-35 us, sample 27-29 us), then for each event samples
+* 12 us and 1.012 ms after it (at least 5 us after hold at every corner, and
+* 1 ms apart), the ADC cap emptied 0.5 us before each, clear 20 us after.
+vsmp    sample  0   pwl(0 0 27u 0 27.005u 1 29u 1 29.005u 0
++                       {t1+12u} 0 {t1+12.005u} 1 {t1+14u} 1 {t1+14.005u} 0
++                       {t1+1.012m} 0 {t1+1.012005m} 1 {t1+1.014m} 1 {t1+1.014005m} 0
++                       {t2+12u} 0 {t2+12.005u} 1 {t2+14u} 1 {t2+14.005u} 0
++                       {t2+1.012m} 0 {t2+1.012005m} 1 {t2+1.014m} 1 {t2+1.014005m} 0)
+vemp    empty   0   pwl(0 0 {t1+11.5u} 0 {t1+11.505u} 1 {t1+11.9u} 1 {t1+11.905u} 0
++                       {t1+1.0115m} 0 {t1+1.011505m} 1 {t1+1.0119m} 1 {t1+1.011905m} 0
++                       {t2+11.5u} 0 {t2+11.505u} 1 {t2+11.9u} 1 {t2+11.905u} 0
++                       {t2+1.0115m} 0 {t2+1.011505m} 1 {t2+1.0119m} 1 {t2+1.011905m} 0)
+vclrd   clrd    0   pwl(0 {vdd} 25u {vdd} 25.005u 0
++                       {t1+1.015m} 0 {t1+1.015005m} {vdd} {t1+1.035m} {vdd} {t1+1.035005m} 0
++                       {t2+1.015m} 0 {t2+1.015005m} {vdd} {t2+1.035m} {vdd} {t2+1.035005m} 0)
+vlckd   lckd    0   pwl(0 0 15u 0 15.005u {vdd} 35u {vdd} 35.005u 0)
+rclr    clrd    clear   1k
+rlck    lckd    lockout 1k
 xadc    out sample empty adc mcu_adc
 chold   hold    0   5p
 

@@ -193,11 +193,22 @@ xcra  vdd vss vref in rehib ib            pdh_comp ma=7 mb=8
 xrhi  vdd vss rehib rehi                  pdh_inv
 
 * ---- control ---------------------------------------------------------------
-xbc1  vdd vss clear clrb                  pdh_inv
+* Pin filters, 40 ns. A 2 ns runt on clear set the arm latch at slow_cold:
+* the stacked pull-up node of its reset gate is pumped above vdd and dumps
+* into q as the runt ends. The peak comparator reads peak at rest, so hold
+* followed with no event.
+xfcr  clear   clearf  vss  sky130_fd_pr__res_high_po w=0.35 l=215   $ 200 kOhm, 615 squares
+xfcc  clearf  vss     sky130_fd_pr__cap_mim_m3_1 w=10 l=10          $ 0.2 pF
+xflr  lockout lockf   vss  sky130_fd_pr__res_high_po w=0.35 l=215   $ 200 kOhm, 615 squares
+xflc  lockf   vss     sky130_fd_pr__cap_mim_m3_1 w=10 l=10          $ 0.2 pF
+xfrr  reset   resetf  vss  sky130_fd_pr__res_high_po w=0.35 l=215   $ 200 kOhm, 615 squares
+xfrc  resetf  vss     sky130_fd_pr__cap_mim_m3_1 w=10 l=10          $ 0.2 pF
+
+xbc1  vdd vss clearf clrb                 pdh_inv
 xbc2  vdd vss clrb clr                    pdh_inv
-xbl1  vdd vss lockout lckb                pdh_inv
+xbl1  vdd vss lockf lckb                  pdh_inv
 xbl2  vdd vss lckb lck                    pdh_inv
-xbr1  vdd vss reset rstb                  pdh_inv
+xbr1  vdd vss resetf rstb                 pdh_inv
 xbr2  vdd vss rstb rst                    pdh_inv
 
 * any of clear, lockout, reset
