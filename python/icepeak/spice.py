@@ -88,7 +88,14 @@ def run_deck(body, workdir, name, timeout=600, netlist=True):
     header, cells = sign_off_inputs()
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / ".spiceinit").write_text(SPICEINIT)
+    init = workdir / ".spiceinit"
+    # Benches run decks in parallel threads in one folder: a half-written
+    # .spiceinit would leave ngspice without ng_nomodcheck, so it is
+    # replaced in one step and only when it differs.
+    if not init.exists() or init.read_text() != SPICEINIT:
+        staged = workdir / f".spiceinit.{name}"
+        staged.write_text(SPICEINIT)
+        os.replace(staged, init)
     deck = workdir / f"{name}.sp"
     cells_line = f".include {cells}\n" if netlist else ""
     deck.write_text(f"* {name}\n.include {header}\n{cells_line}{body}\n.end\n")
