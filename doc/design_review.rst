@@ -141,3 +141,52 @@ or listed as pending.
      - The pedestal is read with lockout raised while clear is high; lockout
        wins over clear.
      - chain, hold and droop read the pedestal this way
+
+3. Status at the last sign-off run
+==================================
+
+The runs named in the tables give the following today, from the sign-off run
+named in the README (schematic netlists).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 90
+
+   * - ID
+     - Status
+   * - R1
+     - Not shown: the hold row at 40 us is unmet (held values trail the
+       shaper peaks, one event missed at fast_hot), so the minimum-timing
+       case is not yet a passing run.
+   * - R2
+     - Passes: chain at 0.1 pA at every corner, pm_baseline 89 degrees; the
+       hold row passes at 5 us and 10 pA.
+   * - R3
+     - Not shown: hold_error_mismatch is unmet (events missed in 3 of 8
+       samples); the noise bench prints the false-trigger rate.
+   * - R4
+     - Passes: droop at most 1.2 mV at 70 C at every corner.
+   * - R5
+     - Passes: chain at 0.1 pA at every corner, fast_hot included.
+   * - R6
+     - Open: inl_mismatch waits for the model.
+   * - R7
+     - Passes: tracking loop at least 58 degrees at rest, 0.4 uA and 3.2 uA.
+   * - R8
+     - Passes: function 0.70 to 0.95 V over the corners, function_tt 0.80 V.
+   * - R9
+     - Open: the datasheet is not written.
+   * - C1
+     - Open: baseline_slew is met at slow_cold only; the wait after a
+       change is not yet in a datasheet.
+   * - C2
+     - Open: waits for the model and a transistor INL run.
+   * - C3
+     - Baseline part passes (under 0.02 mV); comparator offsets are not
+       measured on their own.
+   * - C4
+     - Passes: trigger 15.1 to 16.5 mV, re-arm 7.0 to 7.4 mV.
+   * - C5
+     - Passes: no hold when lockout falls on a tail, at every corner.
+   * - C6
+     - Taken into every bench that reads a pedestal.
