@@ -34,7 +34,68 @@ connects them. The ports of the channel are given in the following table.
 
 ## 2 Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/icepeak.toml` on commit
+b500424, run by `.ci/run` in a fresh clone on an 8-core machine in
+about 27 minutes (spec rows 1318 s, then the planted fault). Every figure is from the schematic netlists with estimated wire
+loads; no block is drawn or extracted yet, and the Python model does not
+exist yet. Each row is judged at tt (1.8 V, 27 C), slow_cold (ss, 1.71 V,
+0 C, resistors and capacitors high) and fast_hot (ff, 1.89 V, 70 C, low),
+and with 8 fixed-seed mismatch samples at tt where the row asks for them.
+The results are given in the following table.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| held amplitude at the ADC for 30000 e, 5 us, typical | at least 0.76, at most 0.84 | 0.80318 | V | tt | 0.80318 | 0.80318 | met on the schematic |
+| held amplitude at the ADC for 30000 e, 5 us, every corner | at least 0.6, at most 1 | 0.95416 | V | fast_hot | 0.70239 | 0.95416 | met on the schematic |
+| equivalent noise charge, 5 us, 10 pA leakage | at most 200 | 158.06 | e rms | fast_hot | 128.4 | 158.06 | met on the schematic |
+| equivalent noise charge, 40 us, 10 pA leakage | at most 200 | 164.99 | e rms | fast_hot | 140.63 | 164.99 | met on the schematic |
+| equivalent noise charge, 40 us, 1 pA leakage | at most 100 | 148.91 | e rms | fast_hot | 121.76 | 148.91 | missed on the schematic (stretch) |
+| peaking time, 5 us setting | at least 4, at most 6 | 5.1156 | us | tt | 4.9364 | 5.1156 | met on the schematic |
+| peaking time, 40 us setting | at least 32, at most 48 | 40.791 | us | tt | 39.21 | 40.791 | met on the schematic |
+| ratio of the two peaking times | at least 7.6, at most 8.4 | 7.7755 |  | slow_cold | 7.7755 | 8.0179 | met on the schematic |
+| ratio of the two peaking times, mismatch samples | at least 7.6, at most 8.4 | 8.4164 |  | tt sample 3 | 7.6912 | 8.4164 | missed on the schematic |
+| integral nonlinearity, 1000 to 30000 e | at most 0.5 |  | %FS |  |  |  | not measured |
+| integral nonlinearity, 1000 to 30000 e, mismatch samples | at most 0.5 |  | %FS |  |  |  | not measured |
+| held peak error over max(1%, 1.5 mV), 1000 to 30000 e | at most 1 |  |  |  |  |  | not measured |
+| held peak error over max(1%, 1.5 mV), 5 us, mismatch samples | at most 1 |  |  |  |  |  | not measured |
+| held peak droop over 1 ms under the ADC load, 70 C | at most 8 | 1.1587 | mV | fast_hot temp=70 | 0.4771 | 1.1587 | met on the schematic |
+| phase margin, charge amplifier | at least 45 | 92.46 | deg | slow_cold | 92.46 | 94.5 | met on the schematic |
+| phase margin, second gain stage | at least 45 | 67.25 | deg | slow_cold | 67.25 | 74.24 | met on the schematic |
+| phase margin, first shaper integrator | at least 45 | 83.25 | deg | slow_cold | 83.25 | 84.25 | met on the schematic |
+| phase margin, second shaper integrator | at least 45 | 81.58 | deg | slow_cold | 81.58 | 82.33 | met on the schematic |
+| phase margin, lowest of the divided-resistor conveyors | at least 45 | 49.91 | deg | fast_hot | 49.91 | 53.44 | met on the schematic |
+| phase margin, baseline holder loop | at least 45 | 89.4 | deg | fast_hot | 89.4 | 89.59 | met on the schematic |
+| phase margin, tracking loop at rest and while charging | at least 45 | 58.58 | deg | slow_cold | 58.58 | 63.11 | met on the schematic |
+| phase margin, output buffer with the ADC load | at least 45 | 62.47 | deg | fast_hot | 62.47 | 74 | met on the schematic |
+| bias settles within 5% after the supply ramp | at most 100 | 13.571 | us | slow_cold | 12.108 | 13.571 | met on the schematic |
+| supply power while armed, typical | at most 250 | 137.99 | uW | tt | 137.99 | 137.99 | met on the schematic |
+| model noise against the transistors, worst setting | at most 15 |  | % |  |  |  | not measured |
+| shaper baseline from vref_s at rest, 0.1 pA and 10 pA | at most 1 | 0.0099575 | mV | fast_hot pt_sel=1 | 0.00024933 | 0.0099575 | met on the schematic |
+| baseline holder slew after a live pt_sel change, 10 pA | at most 8 | 15.113 | mV/ms | fast_hot | 6.5317 | 15.113 | missed on the schematic |
+| trigger level above vref, 570 e with 60 e of offset either way | at least 13.6, at most 16.8 | 16.536 | mV | fast_hot | 15.131 | 16.536 | met on the schematic |
+| re-arm level above vref, below the trigger and above the noise | at least 3, at most 10 | 7.3611 | mV | fast_hot | 6.9716 | 7.3611 | met on the schematic |
+| holds caused by lockout falling on the tail of a pulse | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+
+The held-peak rows have no single worst figure because some runs gave no
+value, which counts as a failure. At 5 us the held error over max(1%,
+1.5 mV) is 0.51 (tt), 0.22 (slow_cold) and 0.78 (fast_hot); at 40 us it is
+4.2 (tt) and 3.2 (slow_cold), and at fast_hot a hold is released and raised
+again before the next event. Over the 8 mismatch samples at 5 us, five give
+0.15 to 31 and three miss or add a hold.
+
+Rows that are not met stand in `signoff/pending` with their reasons; the
+model rows wait for the model. The planted fault (a 40 us divider section
+one 12-unit group short, `tests/faults/short_40us_bank.patch`) is caught by
+the peaking-ratio row.
+
+The shaper output of the channel for 30000 e at both settings is shown below
+(peaking bench, tt, schematic, drawn by `tools/plot_pulses.py`).
+
+![shaper pulses](doc/shaper_pulses.png)
+
+The block benches used while designing (`benches/bias_dc.sp`, `csa_*.sp`,
+`gain_*.sp`, `shaper_pulse.sp`, `pdh_*.sp`) run at tt with `make blocks`;
+they are not part of the sign-off.
 
 ## 3 Use
 
