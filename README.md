@@ -36,7 +36,9 @@ connects them. The ports of the channel are given in the following table.
 
 The figures below come from `signoff run signoff/icepeak.toml` on commit
 b500424, run by `.ci/run` in a fresh clone on an 8-core machine in
-about 27 minutes (spec rows 1318 s, then the planted fault). Every figure is from the schematic netlists with estimated wire
+25 min 33 s (spec rows 1318 s, planted fault 210 s). Single bench runs took
+up to 9.3 minutes (stability and noise command benches, with every bench
+sharing the cores), over the 5-minute aim. Every figure is from the schematic netlists with estimated wire
 loads; no block is drawn or extracted yet, and the Python model does not
 exist yet. Each row is judged at tt (1.8 V, 27 C), slow_cold (ss, 1.71 V,
 0 C, resistors and capacitors high) and fast_hot (ff, 1.89 V, 70 C, low),
