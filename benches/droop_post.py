@@ -19,7 +19,7 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     columns = spice.read_columns(folder / "droop_wave.txt", ["hold", "adc", "sample", "shaper", "out"])
     holds = waves.rising_edges(columns["time"], columns["hold"], vdd / 2)
-    samples = readout.read_samples(columns, vdd)
+    samples = readout.read_samples(columns)
     # pedestal, then two samples an event
     if len(holds) != len(EVENTS) or len(samples) != 1 + 2 * len(EVENTS):
         print(f"droop: {len(holds)} holds and {len(samples)} samples for {len(EVENTS)} events")

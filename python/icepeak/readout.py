@@ -34,10 +34,11 @@ def sample_windows(columns):
     return windows
 
 
-def read_samples(columns, vdd):
+def read_samples(columns, windows=None):
     """ADC value just before the end of each sample window."""
-    time = columns["time"]
-    return [waves.value_at(time, columns["adc"], end - SETTLED) for _, end in sample_windows(columns)]
+    if windows is None:
+        windows = sample_windows(columns)
+    return [waves.value_at(columns["time"], columns["adc"], end - SETTLED) for _, end in windows]
 
 
 def readout(columns, vdd, events):
@@ -50,8 +51,9 @@ def readout(columns, vdd, events):
     """
     time = columns["time"]
     holds = waves.rising_edges(time, columns["hold"], vdd / 2)
-    ends = [end for _, end in sample_windows(columns)]
-    samples = read_samples(columns, vdd)
+    windows = sample_windows(columns)
+    ends = [end for _, end in windows]
+    samples = read_samples(columns, windows)
     if not events:
         raise waves.WaveError("no events")
     if not ends or ends[0] >= events[0]:
