@@ -2,7 +2,8 @@ chain: one 30000 e event through the whole channel
 * =============================================================================
 * chain.sp  held amplitude for 30000 e at 5 us, 0.1 pA
 * =============================================================================
-.option gmin=1e-15 abstol=1e-16
+* gear integration, largest step the .tran step; tscale = 0.5 halves it
+.option gmin=1e-15 abstol=1e-16 method=gear
 .include benches/lib/mcu.inc
 .include spice/icepeak.spice
 
@@ -45,7 +46,8 @@ chold   hold    0   5p
 
 xdut    vdd 0 in out pt_sel trim0 trim1 trim2 hold clear lockout reset icepeak
 
-.tran 20n {tstop}
+.param tscale = 1
+.tran {20n*tscale} {tstop} 0 {20n*tscale}
 .control
 run
 wrdata chain_wave.txt v(hold) v(adc) v(sample) v(xdut.shp_out) v(out)

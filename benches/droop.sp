@@ -2,7 +2,8 @@ droop: held peak over 1 ms under the ADC load
 * =============================================================================
 * droop.sp  1000 and 30000 e, ADC samples 5 us and 1 ms after hold
 * =============================================================================
-.option gmin=1e-15 abstol=1e-16
+* gear integration, largest step the .tran step; tscale = 0.5 halves it
+.option gmin=1e-15 abstol=1e-16 method=gear
 .include benches/lib/mcu.inc
 .include spice/icepeak.spice
 
@@ -60,7 +61,8 @@ chold   hold    0   5p
 
 xdut    vdd 0 in out pt_sel trim0 trim1 trim2 hold clear lockout reset icepeak
 
-.tran 1u {tstop}
+.param tscale = 1
+.tran {1u*tscale} {tstop} 0 {1u*tscale}
 .control
 run
 wrdata droop_wave.txt v(hold) v(adc) v(sample) v(xdut.shp_out) v(out)

@@ -2,11 +2,13 @@ hold: held peak against the shaper peak, 1000 to 30000 e
 * =============================================================================
 * hold.sp  pedestal, then 30000, 1000, 10000 and 3000 e at 10 pA
 * =============================================================================
-.option gmin=1e-15 abstol=1e-16
+* gear integration, largest step the .tran step; tscale = 0.5 halves it
+.option gmin=1e-15 abstol=1e-16 method=gear
 .include benches/lib/mcu.inc
 .include spice/icepeak.spice
 
 .param pt_sel = 0
+.param tscale = 1
 .param il     = 10p
 .param gap    = {pt_sel > 0.5 ? 300u : 60u}
 .param t1     = 60u
@@ -53,7 +55,7 @@ chold   hold    0   5p
 
 xdut    vdd 0 in out pt_sel trim0 trim1 trim2 hold clear lockout reset icepeak
 
-.tran {gap/1000} {tstop}
+.tran {tscale*gap/1000} {tstop} 0 {tscale*gap/1000}
 .control
 run
 wrdata hold_wave.txt v(hold) v(adc) v(sample) v(xdut.shp_out) v(out)

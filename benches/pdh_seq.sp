@@ -2,7 +2,8 @@
 * =============================================================================
 * pdh_seq.sp  lockout during a pulse, then a normal read
 * =============================================================================
-.option gmin=1e-15
+* gear integration, largest step the .tran step; tscale = 0.5 halves it
+.option gmin=1e-15 method=gear
 .param tau = 2.5u
 .param t1  = 20u
 .param t2  = 80u
@@ -44,7 +45,8 @@ sadc    out     adc     smp     0       swmod
 cadc    adc     0       10p
 
 
-.tran 10n 150u
+.param tscale = 1
+.tran {10n*tscale} 150u 0 {10n*tscale}
 .control
 run
 let hv = v(hold) gt 0.9

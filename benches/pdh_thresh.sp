@@ -2,7 +2,8 @@
 * =============================================================================
 * pdh_thresh.sp  trigger and re-arm levels above vref, slow ramp
 * =============================================================================
-.option gmin=1e-15
+* gear integration, largest step the .tran step; tscale = 0.5 halves it
+.option gmin=1e-15 method=gear
 .param vbase = {vdd < 1.75 ? 0.41 : vdd > 1.85 ? 0.52 : 0.45}
 .param span  = 0.03
 .param tramp = 300u
@@ -24,7 +25,8 @@ vrst    rstd    0       pwl(0 0 2u {vdd} 2.005u 0)
 rrst    rstd    reset   1k
 
 .save v(vdd) v(in) v(vref) v(xdut.trigb) v(xdut.rehi)
-.tran 50n {40u+2*tramp}
+.param tscale = 1
+.tran {50n*tscale} {40u+2*tramp} 0 {50n*tscale}
 .control
 run
 let vth = v(vdd)[0]/2

@@ -2,7 +2,8 @@ power: supply current of the armed, idle channel
 * =============================================================================
 * power.sp  mean supply current while armed and waiting
 * =============================================================================
-.option gmin=1e-15 abstol=1e-16
+* gear integration, largest step the .tran step; tscale = 0.5 halves it
+.option gmin=1e-15 abstol=1e-16 method=gear
 .include spice/icepeak.spice
 
 vdd     vdd     0   {vdd}
@@ -25,7 +26,8 @@ chold   hold    0   5p
 
 xdut    vdd 0 in out pt_sel trim0 trim1 trim2 hold clear lockout reset icepeak
 
-.tran 100n 100u
+.param tscale = 1
+.tran {100n*tscale} 100u 0 {100n*tscale}
 .control
 run
 meas tran idd_avg avg i(vdd) from=50u to=100u

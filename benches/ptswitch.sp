@@ -2,7 +2,8 @@ ptswitch: baseline after a live pt_sel change
 * =============================================================================
 * ptswitch.sp  5 us to 40 us at 0.2 ms, baseline holder recovery
 * =============================================================================
-.option gmin=1e-15 abstol=1e-16
+* gear integration, largest step the .tran step; tscale = 0.5 halves it
+.option gmin=1e-15 abstol=1e-16 method=gear
 .include spice/icepeak.spice
 
 vdd     vdd     0   {vdd}
@@ -24,7 +25,8 @@ chold   hold    0   5p
 
 xdut    vdd 0 in out pt_sel trim0 trim1 trim2 hold clear lockout reset icepeak
 
-.tran 5u 6m
+.param tscale = 1
+.tran {5u*tscale} 6m 0 {5u*tscale}
 .control
 run
 let error = v(xdut.shp_out) - v(xdut.vref_s)

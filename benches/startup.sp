@@ -2,7 +2,8 @@ startup: bias from a dead supply
 * =============================================================================
 * startup.sp  bias start-up from a dead supply, 10 us and 1 ms ramps
 * =============================================================================
-.option gmin=1e-15
+* gear integration, largest step the .tran step; tscale = 0.5 halves it
+.option gmin=1e-15 method=gear
 
 * supply ramps
 vfast   vdd1    0       pwl(0 0 10u {vdd})
@@ -26,8 +27,10 @@ xs2     is2 is2 vdd2 vdd2 sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd
 xp2     ip2 ip2 vdd2 vdd2 sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .save i(vm1) i(vm2) v(vgf1) v(vgf2) v(vrg1) v(vrs1) i(vfast) i(vslow)
+.param tscale = 1
+.tran {0.2u*tscale} 1.6m 0 {0.2u*tscale}
 .control
-tran 0.2u 1.6m
+run
 meas tran ifinal1 find i(vm1) at=1.6m
 meas tran ifinal2 find i(vm2) at=1.6m
 let err1 = abs(i(vm1)/ifinal1 - 1)
