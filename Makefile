@@ -8,13 +8,29 @@ TYPICAL := chain peaking noise
 
 .PHONY: all tools check test signoff pending blocks gmid clean
 
-# channel at the typical corner
+# channel at the typical corner, the benches side by side
 all: tools
-	@for bench in $(TYPICAL); do \
-		signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out build/typical/$$bench > build/typical_$$bench.log 2>&1 \
-			|| { cat build/typical_$$bench.log; exit 1; }; \
-	done
-	@for bench in $(TYPICAL); do cat build/typical/$$bench/spec/table.md; echo; done
+	@pids=""; \
+	for bench in $(TYPICAL); do \
+		rm -f build/typical_$$bench.failed; \
+		( start=$$(date +%s); echo "$$bench: started"; \
+		  if signoff sim $(CONFIG) $$bench --corner tt --samples 0 --out build/typical/$$bench \
+				> build/typical_$$bench.log 2>&1; then \
+			echo "$$bench: done in $$(( $$(date +%s) - start )) s"; \
+		  else \
+			echo "$$bench: FAILED after $$(( $$(date +%s) - start )) s"; touch build/typical_$$bench.failed; \
+		  fi ) & \
+		pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid; done; \
+	failed=""; \
+	for bench in $(TYPICAL); do \
+		if [ -e build/typical_$$bench.failed ]; then \
+			failed="$$failed $$bench"; echo; echo "== $$bench (build/typical_$$bench.log)"; cat build/typical_$$bench.log; \
+		fi; \
+	done; \
+	[ -z "$$failed" ] || { echo; echo "failed:$$failed"; exit 1; }; \
+	for bench in $(TYPICAL); do echo; cat build/typical/$$bench/spec/table.md; done
 
 tools:
 	@mkdir -p build

@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from icepeak import bench, channel, noise  # noqa: E402
+from icepeak import bench, channel, noise, spice  # noqa: E402
 
 ELECTRONS = 10000
 THRESHOLD_E = 570
@@ -20,10 +20,14 @@ def main():
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27"))
     code, _, _ = channel.find_trim(folder)
     print(f"trim_code = {code}")
-    for figure, pt_sel, leakage in CASES:
-        _, amplitude = channel.shaper_event(pt_sel, code, leakage, ELECTRONS, folder)
+
+    # the three settings side by side, each a transient then its .noise
+    results = spice.run_all(
+        [lambda pt_sel=pt_sel, leakage=leakage: channel.gain_and_noise(
+            pt_sel, code, leakage, ELECTRONS, temperature, folder) for _, pt_sel, leakage in CASES])
+
+    for (figure, pt_sel, leakage), (amplitude, sigma) in zip(CASES, results):
         gain = amplitude / ELECTRONS
-        sigma = channel.output_noise(pt_sel, code, leakage, temperature, folder)
         enc = noise.enc_electrons(sigma, gain)
         tau = channel.peaking_setting(pt_sel) / 2
         rate = noise.rice_rate(sigma, THRESHOLD_E * gain, noise.crr_rc_crossing_rate(tau))

@@ -40,7 +40,6 @@ LOOPS = [
 ]
 
 
-WORKERS = 3
 INSTANCE = {"csa": "xcsa", "gain": "xgain", "shaper": "xshaper", "pdh": "xpdh"}
 
 
@@ -51,7 +50,33 @@ def hierarchy(spec, tag):
     return ["icepeak", spec.subckt], ["xdut", INSTANCE[spec.subckt]]
 
 
-def margin(spec, pt_sel, leakage, netlist, folder, index):
+def setting_name(pt_sel, leakage):
+    return f"{pt_sel}_{leakage:.0e}"
+
+
+def operating_point(pt_sel, leakage, folder):
+    """Node voltages of the unbroken channel at one setting."""
+    name = f"op_{setting_name(pt_sel, leakage)}"
+    body = "\n".join([
+        channel.OPTIONS,
+        f".include {channel.TOP}",
+        benchlib.channel(pt_sel, 3, leakage, []),
+        ".control",
+        "op",
+        "print all",
+        ".endc",
+    ])
+    return spice.operating_point(spice.run_deck(body, Path(folder) / name, name))
+
+
+def margin(spec, pt_sel, leakage, netlist, folder, index, start):
+    """Phase margin and crossover of one loop at one setting.
+
+    Both injections run in one ngspice process. The unbroken channel's
+    operating point, with the renamed node set to its partner's value, is
+    given as nodesets, so that each AC run converges in a few iterations
+    instead of stepping gmin again; a nodeset only guides the solution.
+    """
     tag = "brk"
     broken, forward, back = loop.break_netlist(netlist, spec.subckt, spec.instance, spec.port,
                                                tag=tag, load_side=spec.load_side, parent=spec.parent)
@@ -59,42 +84,39 @@ def margin(spec, pt_sel, leakage, netlist, folder, index):
     text = broken + channel.TOP.read_text()
     forward_vector = loop.vector_name(text, subckts, instances, forward)
     back_vector = loop.vector_name(text, subckts, instances, back)
-    source = "v." + ".".join(instances + ["v" + tag])
-    patched = Path(folder) / f"loop{index}_{pt_sel}_{leakage:.0e}.spice"
+    renamed, partner = (forward_vector, back_vector) if spec.load_side else (back_vector, forward_vector)
+    guess = dict(start)
+    if partner in start:
+        guess[renamed] = start[partner]
+
+    name = f"loop{index}_{setting_name(pt_sel, leakage)}"
+    workdir = Path(folder) / name
+    workdir.mkdir(parents=True, exist_ok=True)
+    patched = workdir / f"{name}.spice"
     patched.write_text(broken)
-
-    def run(mode, volts, amps):
-        name = f"loop{index}_{pt_sel}_{leakage:.0e}_{mode}"
-        body = "\n".join([
-            channel.OPTIONS,
-            f".param {tag}_v={volts} {tag}_i={amps}",
-            f".include {patched}",
-            f".include {channel.TOP}",
-            benchlib.channel(pt_sel, 3, leakage, []),
-            ".control",
-            f"ac {spec.sweep}",
-            f"let vf = v({forward_vector})",
-            f"let vb = v({back_vector})",
-            f"let ib = i({source})",
-            f"wrdata {name}.txt vf vb ib",
-            ".endc",
-        ])
-        spice.run_deck(body, folder, name, netlist=False)
-        return np.loadtxt(Path(folder) / f"{name}.txt", ndmin=2)
-
-    volt, amp = run("v", 1, 0), run("i", 0, 1)
-    frequency = volt[:, 0]
-    v_forward = volt[:, 1] + 1j * volt[:, 2]
-    v_back = volt[:, 4] + 1j * volt[:, 5]
-    i_back = amp[:, 7] + 1j * amp[:, 8]
-    gain = loop.loop_gain(v_forward, v_back, i_back)
-    return loop.phase_margin(frequency, gain)
+    path = ".".join(instances)
+    body = "\n".join([
+        channel.OPTIONS,
+        f".param {tag}_v=0 {tag}_i=0",
+        f".include {patched}",
+        f".include {channel.TOP}",
+        benchlib.channel(pt_sel, 3, leakage, []),
+        spice.nodesets(guess),
+        ".control",
+        *loop.middlebrook_runs(f"v.{path}.v{tag}", f"i.{path}.i{tag}", spec.sweep,
+                               forward_vector, back_vector, name),
+        ".endc",
+    ])
+    spice.run_deck(body, workdir, name, netlist=False)
+    volt = np.loadtxt(workdir / f"{name}_v.txt", ndmin=2)
+    amp = np.loadtxt(workdir / f"{name}_i.txt", ndmin=2)
+    return loop.phase_margin(*loop.run_gain(volt, amp))
 
 
 def pdh_loops(folder):
     """The pdh's own loop deck: tracking loop at three currents, buffer."""
     deck = (ROOT / "benches" / "pdh_loop.sp").read_text().split("\n", 1)[1]
-    output = spice.run_deck(deck.replace(".end\n", "").rstrip(), folder, "pdh_loop")
+    output = spice.run_deck(deck.replace(".end\n", "").rstrip(), Path(folder) / "pdh_loop", "pdh_loop")
     return spice.parse_figures(output, ["pm_track_deg", "pm_buffer_deg"])
 
 
@@ -104,16 +126,34 @@ def main():
     netlist = netlist_path.read_text()
     jobs = [(index, spec, pt_sel, leakage) for index, spec in enumerate(LOOPS)
             for pt_sel, leakage in spec.settings]
-    with ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        pdh = pool.submit(pdh_loops, folder)
-        margins = list(pool.map(lambda job: margin(job[1], job[2], job[3], netlist, folder, job[0]), jobs))
-        worst = {}
-        for (index, spec, pt_sel, leakage), (pm, crossover) in zip(jobs, margins):
-            label = f"{spec.figure[:-4]}_{index}_pt{pt_sel}_{leakage * 1e12:g}pa"
-            print(f"{label}_deg = {pm:.2f}")
-            print(f"{label}_hz = {crossover:.4g}")
-            worst[spec.figure] = min(worst.get(spec.figure, 180.0), pm)
-        worst.update(pdh.result())
+    settings = list(dict.fromkeys((pt_sel, leakage) for _, _, pt_sel, leakage in jobs))
+
+    # The pdh deck is the longest run and starts first. Every operating
+    # point is queued before the loops that wait for it, so that a waiting
+    # loop never holds the worker its operating point needs.
+    with ThreadPoolExecutor(max_workers=spice.WORKERS) as pool:
+        futures = [pool.submit(pdh_loops, folder)]
+        points = {key: pool.submit(operating_point, *key, folder) for key in settings}
+        futures += points.values()
+        loops = [pool.submit(lambda job=job: margin(job[1], job[2], job[3], netlist, folder, job[0],
+                                                    points[(job[2], job[3])].result()))
+                 for job in jobs]
+        futures += loops
+        try:
+            pdh = futures[0].result()
+            margins = [future.result() for future in loops]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+
+    worst = {}
+    for (index, spec, pt_sel, leakage), (pm, crossover) in zip(jobs, margins):
+        label = f"{spec.figure[:-4]}_{index}_pt{pt_sel}_{leakage * 1e12:g}pa"
+        print(f"{label}_deg = {pm:.2f}")
+        print(f"{label}_hz = {crossover:.4g}")
+        worst[spec.figure] = min(worst.get(spec.figure, 180.0), pm)
+    worst.update(pdh)
     for figure, value in worst.items():
         print(f"{figure} = {value:.2f}")
 

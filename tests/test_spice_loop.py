@@ -150,3 +150,142 @@ def test_bench_run_exits_on_a_failed_measurement(capsys):
         bench.run(broken, "noise")
     assert stop.value.code == 1
     assert "noise: enc_5us_e is not a number" in capsys.readouterr().out
+
+
+PRINT_ALL = """Note: Simulation executed from .control section
+clear = 1.8000000000e+00
+in = 5.3330193732e-01
+xdut.xcsa.xamp.pm = 1.1094517011e+00
+m.xdut.xbias.xdiv.msky130_fd_pr__pfet_01v8_lvt#body = 1.8000000000e+00
+vdd#branch = -7.6734300000e-05
+"""
+
+TRANSIENT_LOG = """Initial Transient Solution
+--------------------------
+
+Node                                   Voltage
+----                                   -------
+vdd                                        1.8
+in                                    0.533324
+xdut.xpdh.bn                         0.0453876
+vdd#branch                        -7.67343e-05
+
+
+No. of Data Rows : 1553
+"""
+
+
+def test_operating_point_keeps_node_voltages_only():
+    voltages = spice.operating_point(PRINT_ALL)
+    assert voltages == {"clear": 1.8, "in": 0.53330193732, "xdut.xcsa.xamp.pm": 1.1094517011}
+
+
+def test_operating_point_refuses_garbled_or_empty_output():
+    with pytest.raises(spice.SpiceError):
+        spice.operating_point("in = 0.5\nout = nan\n")
+    with pytest.raises(spice.SpiceError):
+        spice.operating_point("in = 0.5\nout = 0.3V\n")
+    with pytest.raises(spice.SpiceError):
+        spice.operating_point("Error: no such vector\n")
+
+
+def test_initial_solution_reads_the_transient_table():
+    voltages = spice.initial_solution(TRANSIENT_LOG)
+    assert voltages == {"vdd": 1.8, "in": 0.533324, "xdut.xpdh.bn": 0.0453876}
+
+
+def test_initial_solution_refuses_a_missing_or_garbled_table():
+    with pytest.raises(spice.SpiceError):
+        spice.initial_solution("No. of Data Rows : 1553\n")
+    with pytest.raises(spice.SpiceError):
+        spice.initial_solution(TRANSIENT_LOG.replace("0.533324", "0.53x"))
+    with pytest.raises(spice.SpiceError):
+        spice.initial_solution(TRANSIENT_LOG.replace("in                ", "in = "))
+    with pytest.raises(spice.SpiceError):
+        spice.initial_solution(TRANSIENT_LOG.replace("Node ", "Name "))
+
+
+def test_nodesets_carry_every_voltage_to_ten_digits():
+    lines = spice.nodesets({"in": 0.53330193732, "xdut.a": -1.25e-3}).splitlines()
+    assert lines == [".nodeset v(in)=0.5333019373", ".nodeset v(xdut.a)=-0.00125"]
+
+
+def test_run_all_keeps_the_order_and_passes_an_error_on():
+    import threading
+    import time
+
+    started = []
+
+    def task(value, pause):
+        def run():
+            started.append(threading.current_thread().name)
+            time.sleep(pause)
+            return value
+        return run
+
+    assert spice.run_all([task(1, 0.05), task(2, 0.0), task(3, 0.02)]) == [1, 2, 3]
+    assert spice.run_all([]) == []
+
+    def broken():
+        raise spice.SpiceError("event failed")
+
+    with pytest.raises(spice.SpiceError):
+        spice.run_all([task(1, 0.0), broken, task(3, 0.0)])
+
+
+def test_middlebrook_runs_switch_one_source_at_a_time():
+    lines = loop.middlebrook_runs("v.xdut.x1.vbrk", "i.xdut.x1.ibrk", "dec 10 10 1meg",
+                                  "xdut.a", "xdut.x1.a__brk", "loop0")
+    alters = [line for line in lines if line.startswith("alter")]
+    assert alters == ["alter @v.xdut.x1.vbrk[acmag] = 1", "alter @v.xdut.x1.vbrk[acmag] = 0",
+                      "alter @i.xdut.x1.ibrk[acmag] = 1", "alter @i.xdut.x1.ibrk[acmag] = 0"]
+    assert lines.count("ac dec 10 10 1meg") == 2
+    # each run is written between switching its source on and off
+    assert lines.index("wrdata loop0_v.txt vf vb ib") < lines.index("alter @v.xdut.x1.vbrk[acmag] = 0")
+    assert lines.index("wrdata loop0_i.txt vf vb ib") > lines.index("alter @i.xdut.x1.ibrk[acmag] = 1")
+    assert "let ib = i(v.xdut.x1.vbrk)" in lines and "let vb = v(xdut.x1.a__brk)" in lines
+
+
+def runs_of(a, ro, rl, points=4):
+    """wrdata tables of both runs for driver -A with Ro into RL (T = A RL / (RL + Ro))."""
+    frequency = np.logspace(1, 4, points)
+    # voltage run: vf - vb = 1, vb = -(A + Ro/RL) vf
+    v_forward = 1 / (1 + a + ro / rl)
+    v_back = v_forward - 1
+    # current run: unit current into the forward node, ti/(1 + ti) of it into the driver
+    ti = (1 + a) * rl / ro
+    node = (1 - ti / (1 + ti)) * rl
+    volt = np.column_stack([frequency, np.full(points, v_forward), np.zeros(points), frequency,
+                            np.full(points, v_back), np.zeros(points), frequency, np.zeros(points), np.zeros(points)])
+    amp = np.column_stack([frequency, np.full(points, node), np.zeros(points), frequency,
+                           np.full(points, node), np.zeros(points), frequency,
+                           np.full(points, ti / (1 + ti)), np.zeros(points)])
+    return volt, amp
+
+
+def test_run_gain_recovers_the_loop_gain_from_the_tables():
+    volt, amp = runs_of(50.0, 1e3, 3e3)
+    frequency, gain = loop.run_gain(volt, amp)
+    assert frequency == pytest.approx(np.logspace(1, 4, 4))
+    assert gain.real == pytest.approx([50.0 * 3e3 / 4e3] * 4)
+
+
+def test_run_gain_refuses_runs_whose_injection_was_not_switched():
+    volt, amp = runs_of(50.0, 1e3, 3e3)
+    # voltage source left off: no unit step across the break
+    dead = volt.copy()
+    dead[:, [1, 4]] = 0.0
+    with pytest.raises(loop.LoopError):
+        loop.run_gain(dead, amp)
+    # voltage source left on during the current run
+    stuck = amp.copy()
+    stuck[:, 1] += 1.0
+    with pytest.raises(loop.LoopError):
+        loop.run_gain(volt, stuck)
+    # current source never switched on
+    with pytest.raises(loop.LoopError):
+        loop.run_gain(volt, np.column_stack([amp[:, :1], np.zeros((4, 8))]))
+    with pytest.raises(loop.LoopError):
+        loop.run_gain(volt[:, :8], amp[:, :8])
+    with pytest.raises(loop.LoopError):
+        loop.run_gain(volt, amp[:3])

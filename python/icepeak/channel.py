@@ -3,6 +3,8 @@
 # =============================================================================
 """Peaking time, shaper amplitude and trim code from channel transients."""
 
+import math
+import os
 from pathlib import Path
 
 from . import benchlib, search, spice, waves
@@ -12,45 +14,86 @@ ROOT = Path(__file__).resolve().parents[2]
 TOP = ROOT / "spice" / "icepeak.spice"
 OPTIONS = ".option gmin=1e-15 abstol=1e-16"
 
+# transient step tp/250; --at tscale=0.5 (SIGNOFF_TSCALE) halves it for the convergence check
+STEPS_PER_PEAKING = 250
+STEP_SCALE = "SIGNOFF_TSCALE"
+
 
 def peaking_setting(pt_sel):
     return 5e-6 if pt_sel == 0 else 40e-6
 
 
-def shaper_event(pt_sel, code, leakage, electrons, folder):
-    """(peaking time in us, peak above baseline in V) of one event at shp_out."""
+def step_scale():
+    raw = os.environ.get(STEP_SCALE, "1")
+    try:
+        scale = float(raw)
+    except ValueError:
+        raise ValueError(f"{STEP_SCALE} is not a number: {raw!r}") from None
+    if not (math.isfinite(scale) and 0 < scale <= 1):
+        raise ValueError(f"{STEP_SCALE} must lie in (0, 1], not {raw!r}")
+    return scale
+
+
+def transient(pt_sel):
+    """Method and .tran line of an event run, the largest step equal to the print step.
+
+    Gear is used because the trapezoidal rule rings on the stiff nodes of
+    the pdh and the ADC load.
+    """
+    tp = peaking_setting(pt_sel)
+    step = tp / STEPS_PER_PEAKING * step_scale()
+    return f".option method=gear\n.tran {step:.6g} {EVENT + 4 * tp:.6g} 0 {step:.6g}"
+
+
+def _event(pt_sel, code, leakage, electrons, folder):
     tp = peaking_setting(pt_sel)
     stop = EVENT + 4 * tp
     name = f"event_{pt_sel}_{code}_{leakage:.0e}_{electrons}"
+    # Each run has a folder of its own. The waveform is written to the
+    # bench folder, where the pulse plot reads it.
+    wave = Path(folder).resolve() / f"{name}.txt"
     body = "\n".join([
         OPTIONS,
         f".include {TOP}",
         benchlib.channel(pt_sel, code, leakage, [(EVENT, electrons)]),
-        f".tran {tp / 250:.6g} {stop:.6g}",
+        transient(pt_sel),
         ".control",
         "run",
-        f"wrdata {name}.txt v(xdut.shp_out)",
+        f"wrdata {wave} v(xdut.shp_out)",
         ".endc",
     ])
-    folder = Path(folder)
-    spice.run_deck(body, folder, name)
-    columns = spice.read_columns(folder / f"{name}.txt", ["shaper"])
+    wave.unlink(missing_ok=True)
+    output = spice.run_deck(body, Path(folder) / name, name)
+    columns = spice.read_columns(wave, ["shaper"])
     base = waves.value_at(columns["time"], columns["shaper"], EVENT - 0.5e-6)
     when, top = waves.peak(columns["time"], columns["shaper"], EVENT, stop)
-    return (when - EVENT - benchlib.PULSE / 2) * 1e6, top - base
+    return (when - EVENT - benchlib.PULSE / 2) * 1e6, top - base, output
+
+
+def shaper_event(pt_sel, code, leakage, electrons, folder):
+    """(peaking time in us, peak above baseline in V) of one event at shp_out."""
+    tpeak, amplitude, _ = _event(pt_sel, code, leakage, electrons, folder)
+    return tpeak, amplitude
 
 
 def find_trim(folder, target_us=5.0, leakage=1e-12, electrons=30000):
-    """Trim code whose 5 us peaking time lies nearest the target."""
-    return search.trim_search(
-        lambda code: shaper_event(0, code, leakage, electrons, folder)[0], target_us)
+    """Trim code whose 5 us peaking time lies nearest the target.
+
+    Each round of the search runs up to WORKERS codes side by side.
+    """
+    def measure(codes):
+        return spice.run_all(
+            [lambda code=code: shaper_event(0, code, leakage, electrons, folder)[0] for code in codes])
+
+    return search.trim_search(measure, target_us, batch=spice.WORKERS)
 
 
-def output_noise(pt_sel, code, leakage, temperature, folder):
+def output_noise(pt_sel, code, leakage, temperature, folder, start=None):
     """Integrated noise at shp_out in V rms, leakage shot noise included.
 
     ngspice's current source is silent, so a resistor of 2kT/(q IL) behind
-    a blocking capacitor adds 2 q IL at the input.
+    a blocking capacitor adds 2 q IL at the input. start gives node voltages
+    of the same circuit's operating point, which spares the gmin stepping.
     """
     kelvin = temperature + 273.15
     shot_ohms = 2 * 1.380649e-23 * kelvin / (benchlib.ELECTRON * leakage)
@@ -61,11 +104,22 @@ def output_noise(pt_sel, code, leakage, temperature, folder):
         benchlib.channel(pt_sel, code, leakage, [], noise_input=True),
         f"rshot   in      nshot {shot_ohms:.6g}",
         "cshot   nshot   0   1",
+        spice.nodesets(start) if start else "",
         ".control",
         "noise v(xdut.shp_out) ileak dec 20 1 100meg",
         "setplot noise2",
         "print onoise_total",
         ".endc",
     ])
-    output = spice.run_deck(body, folder, name)
+    output = spice.run_deck(body, Path(folder) / name, name)
     return spice.parse_figures(output, ["onoise_total"])["onoise_total"]
+
+
+def gain_and_noise(pt_sel, code, leakage, electrons, temperature, folder):
+    """(shaper amplitude of one event in V, output noise in V rms) at one setting.
+
+    The transient comes first; its operating point starts the .noise run.
+    """
+    _, amplitude, output = _event(pt_sel, code, leakage, electrons, folder)
+    start = spice.initial_solution(output)
+    return amplitude, output_noise(pt_sel, code, leakage, temperature, folder, start)

@@ -96,6 +96,58 @@ def loop_gain(v_forward, v_return, i_return):
     return (tv * i_return - 1 + i_return) / (tv * (1 - i_return) + 2 - i_return)
 
 
+def middlebrook_runs(vsource, isource, sweep, forward, back, stem):
+    """ngspice control lines of the voltage and the current run of one break.
+
+    vsource and isource are the flat names of the break's two sources
+    (v.xdut.x1.vbrk), whose AC magnitudes are 0 in the netlist: each run
+    sets one to 1 and clears it again, so that several breaks can share one
+    netlist and one ngspice process. The runs write STEM_v.txt and
+    STEM_i.txt with the columns of the forward, return and source-current
+    vectors.
+    """
+    lines = []
+    for mode, source in (("v", vsource), ("i", isource)):
+        lines += [
+            f"alter @{source}[acmag] = 1",
+            f"ac {sweep}",
+            f"let vf = v({forward})",
+            f"let vb = v({back})",
+            f"let ib = i({vsource})",
+            f"wrdata {stem}_{mode}.txt vf vb ib",
+            f"alter @{source}[acmag] = 0",
+        ]
+    return lines
+
+
+def run_gain(volt, amp):
+    """(frequency, loop gain) from the wrdata tables of the two runs.
+
+    Each table holds frequency, real and imaginary parts for vf, vb and ib.
+    The voltage run must show exactly the unit source between the forward
+    and return nodes, and the current run none and a response, or else an
+    injection was not switched as asked and LoopError is raised.
+    """
+    volt = np.asarray(volt, dtype=float)
+    amp = np.asarray(amp, dtype=float)
+    if volt.ndim != 2 or volt.shape != amp.shape or volt.shape[1] != 9 or volt.shape[0] < 2:
+        raise LoopError("each run must be a table of 9 columns with the same rows")
+    if not np.array_equal(volt[:, 0], amp[:, 0]):
+        raise LoopError("the two runs must have the same frequency points")
+    v_forward = volt[:, 1] + 1j * volt[:, 2]
+    v_back = volt[:, 4] + 1j * volt[:, 5]
+    i_forward = amp[:, 1] + 1j * amp[:, 2]
+    i_back = amp[:, 4] + 1j * amp[:, 5]
+    # printed to ten digits, so the tolerance follows the larger side
+    scale = 1e-6 * (1 + np.maximum(np.abs(v_forward), np.abs(v_back)))
+    if np.any(np.abs(v_forward - v_back - 1) > scale):
+        raise LoopError("the voltage run does not carry the unit source across the break")
+    scale = 1e-6 * (1 + np.maximum(np.abs(i_forward), np.abs(i_back)))
+    if np.any(np.abs(i_forward - i_back) > scale) or not np.any(np.abs(amp[:, 7:9]) > 0):
+        raise LoopError("the current run carries a voltage across the break or no current")
+    return volt[:, 0], loop_gain(v_forward, v_back, amp[:, 7] + 1j * amp[:, 8])
+
+
 def phase_margin(frequency, gain):
     """Phase margin in degrees and the crossover frequency of loop gain T.
 
@@ -126,7 +178,6 @@ def phase_margin(frequency, gain):
     reference = phase[np.argmax(magnitude)]
     margin = 180.0 + math.degrees(crossing_phase - 2 * math.pi * round(reference / (2 * math.pi)))
     return margin, math.exp(log_f)
-
 
 
 def vector_name(text, subckts, instances, node):

@@ -6,6 +6,7 @@
 import os
 import re
 import subprocess
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 SPICEINIT = """set num_threads=1
@@ -16,6 +17,10 @@ set ngbehavior=hsa
 """
 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+NODE = re.compile(r"^\s*(\S+?)\s*(=)?\s*(\S+)\s*$")
+
+# ngspice runs of one bench at a time, one thread each
+WORKERS = 3
 
 
 class SpiceError(RuntimeError):
@@ -79,23 +84,98 @@ def sign_off_inputs():
     return paths
 
 
+def _node_value(name, raw, where):
+    try:
+        value = float(raw)
+    except ValueError:
+        raise SpiceError(f"{where}: {name} is not a number: {raw!r}") from None
+    if value != value or value in (float("inf"), float("-inf")):
+        raise SpiceError(f"{where}: {name} is not finite: {raw!r}")
+    return value
+
+
+def operating_point(text):
+    """{node: volts} from the 'name = value' lines of 'print all' after an op.
+
+    Branch currents and device-internal nodes (names holding '#') are left
+    out. Output without a single node voltage raises SpiceError.
+    """
+    voltages = {}
+    for line in text.splitlines():
+        match = NODE.match(line)
+        if not match or not match.group(2):
+            continue
+        name, _, raw = match.groups()
+        if "#" not in name:
+            voltages[name] = _node_value(name, raw, "operating point")
+    if not voltages:
+        raise SpiceError("no node voltages printed")
+    return voltages
+
+
+def initial_solution(text):
+    """{node: volts} from the 'Initial Transient Solution' table of a transient log."""
+    lines = text.splitlines()
+    start = next((index for index, line in enumerate(lines)
+                  if line.strip() == "Initial Transient Solution"), None)
+    if start is None:
+        raise SpiceError("no initial transient solution in the log")
+    header = next((index for index in range(start + 1, min(start + 6, len(lines)))
+                   if lines[index].split() == ["Node", "Voltage"]), None)
+    if header is None:
+        raise SpiceError("initial transient solution has no Node/Voltage header")
+    voltages = {}
+    for line in lines[header + 2:]:
+        if not line.strip():
+            break
+        match = NODE.match(line)
+        if not match or match.group(2):
+            raise SpiceError(f"unreadable line in the initial transient solution: {line!r}")
+        name, _, raw = match.groups()
+        if "#" not in name:
+            voltages[name] = _node_value(name, raw, "initial transient solution")
+    if not voltages:
+        raise SpiceError("initial transient solution lists no node")
+    return voltages
+
+
+def nodesets(voltages):
+    """.nodeset lines that start a later run of the same circuit at this solution."""
+    return "\n".join(f".nodeset v({name})={value:.10g}" for name, value in voltages.items())
+
+
+def run_all(tasks, workers=WORKERS):
+    """Call each task (no arguments) on at most workers threads; results in order.
+
+    The first task that raises stops the bench with its error, after the
+    tasks already running have ended.
+    """
+    tasks = list(tasks)
+    if len(tasks) <= 1:
+        return [task() for task in tasks]
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = [pool.submit(task) for task in tasks]
+        try:
+            return [future.result() for future in futures]
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+
+
 def run_deck(body, workdir, name, timeout=600, netlist=True):
     """Write header, netlist and body into one deck, run it, return its output.
 
     netlist=False leaves the sign-off netlist out, for a body that includes
-    its own patched copy of it.
+    its own patched copy of it. Parallel runs must each have a workdir of
+    their own, because ngspice reads .spiceinit from it.
     """
     header, cells = sign_off_inputs()
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     init = workdir / ".spiceinit"
-    # Benches run decks in parallel threads in one folder: a half-written
-    # .spiceinit would leave ngspice without ng_nomodcheck, so it is
-    # replaced in one step and only when it differs.
     if not init.exists() or init.read_text() != SPICEINIT:
-        staged = workdir / f".spiceinit.{name}"
-        staged.write_text(SPICEINIT)
-        os.replace(staged, init)
+        init.write_text(SPICEINIT)
     deck = workdir / f"{name}.sp"
     cells_line = f".include {cells}\n" if netlist else ""
     deck.write_text(f"* {name}\n.include {header}\n{cells_line}{body}\n.end\n")
