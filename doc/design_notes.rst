@@ -169,3 +169,96 @@ comparator. The held error is within limits at tt and slow_cold but not at
 fast_hot (hold, fast_hot, 5 us: error ratio 1.90), where the one-way
 device's gate bias copy does not saturate at 70 C and leaks back while the
 peak is decided.
+
+17. Held values off by the integration rule
+===========================================
+
+The hold bench at 40 us gave an error ratio of 4.18 at tt with the
+trapezoidal rule and 0.3 us steps. The trapezoidal rule is not damped, so on
+the ADC's 10 ns node and the pdh's fast loop, both far below the step, out
+and hold zig-zagged at every time point for tens of microseconds after each
+hold and through each ADC sample. Every transient deck now sets
+``method=gear`` and gives its largest step as the fourth ``.tran`` argument,
+scaled by the parameter ``tscale`` (``SIGNOFF_TSCALE`` in the command
+benches, which run at a largest step of tp/250). Each figure was run once at
+``tscale = 0.5`` to show it converged; the pairs are given in the following
+table (``signoff sim``, tt, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 20 20 20
+
+   * - Figure
+     - Largest step
+     - tscale 1
+     - tscale 0.5
+     - Tenth of the limit
+   * - chain.held_v
+     - 20 ns
+     - 0.80317 V
+     - 0.80303 V
+     - 4 mV
+   * - hold.error_ratio, 40 us
+     - 0.3 us
+     - 0.334
+     - 0.341
+     - 0.1
+   * - droop.droop_mv, 70 C
+     - 1 us
+     - 0.529 mV
+     - 0.408 mV
+     - 0.8 mV
+   * - startup.settle_us
+     - 0.2 us
+     - 12.47 us
+     - 12.71 us
+     - 10 us
+   * - power.power_uw
+     - 0.1 us
+     - 137.99 uW
+     - 137.99 uW
+     - 25 uW
+   * - ptswitch.slew_mv_per_ms
+     - 5 us
+     - 6.849 mV/ms
+     - 6.848 mV/ms
+     - 0.8 mV/ms
+   * - peaking.tpeak_5us_us
+     - tp/250
+     - 5.1155 us
+     - 5.1153 us
+     - 0.2 us
+   * - peaking.tpeak_40us_us
+     - tp/250
+     - 40.7914 us
+     - 40.7910 us
+     - 1.6 us
+   * - peaking.ratio
+     - tp/250
+     - 7.9741
+     - 7.9744
+     - 0.08
+   * - noise.enc_5us_e, enc_40us_e, enc_40us_1pa_e
+     - tp/250
+     - 142.09, 150.89, 132.45 e
+     - 142.08, 150.89, 132.45 e
+     - 20 e
+
+18. Command benches over five minutes
+=====================================
+
+The stability and noise benches took 6.5 to 9.3 minutes a corner in the
+sign-off run, where every bench shares the cores. Loading the models costs
+about 2.5 s a deck, but each operating point of the channel took 10 to 14 s
+of gmin stepping (about 3300 Newton iterations), and the stability bench
+solved it 33 times. Both Middlebrook injections of a loop now run in one
+ngspice process, every loop starts from the operating point of the unbroken
+channel given as nodesets, each round of the trim search runs up to three
+codes side by side, and the three noise settings run side by side with each
+.noise started from its own transient's operating point. Alone at tt the
+stability bench went from 174 s to 64 to 113 s, noise from 262 s to 98 to
+109 s and peaking from 137 s to 86 to 88 s (three workers each), with every
+printed figure unchanged within its convergence noise. Putting all loop
+breaks into one netlist was tried as well: its operating point failed gmin
+and source stepping and ngspice fell back to a transient operating point
+that gave a wrong loop, so each loop keeps a netlist of its own.

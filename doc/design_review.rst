@@ -142,7 +142,89 @@ or listed as pending.
        wins over clear.
      - chain, hold and droop read the pedestal this way
 
-3. Status at the last sign-off run
+3. Review of the first landing
+==============================
+
+The channel as first landed was read again with its netlists, its pending
+list and the waveforms of its sign-off run. Each case below was shown by a
+run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 10 30 15
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - R10
+     - The hold bench at 40 us with the trapezoidal rule and 0.3 us steps
+       rings on the ADC node and gives an error ratio of 4.18 at tt.
+     - blocks
+     - Every transient deck sets gear integration and a stated largest
+       step; each figure is run once at half the step.
+     - every transient bench; convergence table in the design notes
+   * - R11
+     - Trigger and re-arm levels are built-in offsets of small comparators
+       whose random offset is of the order of the levels, so a channel can
+       stay un-armed or miss small events.
+     - blocks
+     - Comparators sized for a 3-sigma offset within 1.2 mV.
+     - hold_error_mismatch; rows trigger_level_mismatch and
+       rearm_level_mismatch (pdh_thresh over 8 samples)
+   * - R12
+     - About 1 pF of n-well capacitance of the feedback units on csa_out is
+       carried by no element.
+     - minor
+     - Not taken yet: the kit's n-well diode comes with the drawn charge
+       amplifier.
+     - stability, chain (open)
+   * - R13
+     - The start-up row covers the bias only; the ready time after power-up
+       and after a pt_sel change is not measured.
+     - costs margin
+     - Not taken yet: ready-time records outside CI come with the datasheet.
+     - open
+   * - R14
+     - The stability bench breaks the charge amplifier's loop inside its
+       subcircuit, which a flat extraction does not have.
+     - blocks (drawn row)
+     - Not taken yet: the input gate becomes a port with the layout.
+     - pm_csa_drawn (open)
+   * - R15
+     - The peaking ratio spreads 7.69 to 8.42 over 8 samples, more than the
+       bank sections explain.
+     - blocks
+     - Not taken yet: a sensitivity run is to find the dominant contributor.
+     - tpeak_ratio_mismatch (pending)
+   * - R16
+     - With the charge amplifier extracted, a model fault patched into its
+       schematic and a layout fault whose copy keeps the clean GDS change
+       nothing simulated.
+     - blocks (planted faults)
+     - Not taken yet: comes with the layout and the model.
+     - faults (open)
+   * - R17
+     - A peak comparator sized for 1.2 mV would freeze 5 to 18 us late.
+     - costs margin
+     - The peak comparator stays small and takes its margin in the current
+       domain of the sense path.
+     - hold_error, hold_error_mismatch
+   * - R18
+     - A model bench with a trim search, two events, two .noise runs and a
+       five-event transient takes 5.5 to 6.5 minutes a run.
+     - costs margin
+     - Not taken yet: comes with the model.
+     - open
+   * - R19
+     - An unshielded input wire across the feedback array adds about 5 fF to
+       Cf.
+     - costs margin
+     - Not taken yet: comes with the layout.
+     - open
+
+4. Status at the last sign-off run
 ==================================
 
 The runs named in the tables give the following today, from the sign-off run
