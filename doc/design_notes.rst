@@ -182,7 +182,11 @@ hold and through each ADC sample. Every transient deck now sets
 scaled by the parameter ``tscale`` (``SIGNOFF_TSCALE`` in the command
 benches, which run at a largest step of tp/250). Each figure was run once at
 ``tscale = 0.5`` to show it converged; the pairs are given in the following
-table (``signoff sim``, tt, schematic).
+table (``signoff sim``, schematic, tt unless stated). The hold pairs were run
+at tt, slow_cold and fast_hot on the fourth cut of the peak detect-and-hold
+(notes 19 and 20), the worst corner being fast_hot at both settings, and
+every one of the six moved by at most 0.045. The other decks' pairs were
+run on the third cut, before those changes.
 
 .. list-table::
    :header-rows: 1
@@ -198,10 +202,15 @@ table (``signoff sim``, tt, schematic).
      - 0.80317 V
      - 0.80303 V
      - 4 mV
-   * - hold.error_ratio, 40 us
+   * - hold.error_ratio, 5 us, worst corner
+     - 60 ns
+     - 0.568
+     - 0.576
+     - 0.1
+   * - hold.error_ratio, 40 us, worst corner
      - 0.3 us
-     - 0.334
-     - 0.341
+     - 0.447
+     - 0.491
      - 0.1
    * - droop.droop_mv, 70 C
      - 1 us
@@ -262,3 +271,46 @@ printed figure unchanged within its convergence noise. Putting all loop
 breaks into one netlist was tried as well: its operating point failed gmin
 and source stepping and ngspice fell back to a transient operating point
 that gave a wrong loop, so each loop keeps a netlist of its own.
+
+19. Comparator offsets larger than the levels
+=============================================
+
+The trigger (15 mV, 570 e) and re-arm (7 mV) levels were built-in offsets of
+W 4 L 1 pfet_01v8_lvt pairs with finger ratios 3:4 and 7:8. Over the 8
+mismatch samples at tt the trigger level spread from 2.8 to 25.9 mV and the
+re-arm level from 1.1 to 18.5 mV, and in two samples a level was never
+crossed (pdh_thresh), so channels missed events or never re-armed. Both
+levels now come from one comparator of W 15 L 4 pfet_01v8 units, each an
+instance of its own: 17 input units against 13 reference units for the
+trigger and against 15 for re-arm, with two reference units switched
+between the load diode and a dump diode. Its loads are L 80 strong-inversion
+devices, and its output is taken in the current domain through a
+common-gate stage so that the large input drains do not slow a short pulse.
+Over the same 8 samples the trigger level lies at 14.90 to 15.82 mV and the
+re-arm level at 6.25 to 7.14 mV, 0.32 and 0.30 mV at 1 sigma
+(pdh_thresh, tt, 8 samples).
+
+20. Peak decided late and held twice at 70 C
+============================================
+
+The peak comparator read the sense copy of the one-way device against 0.7
+of its rest current, a margin of about 13 mV at its input, which its own
+offset under mismatch could use up. It now decides at a quarter of the rest
+current (about 50 mV at 27 C against about 8 mV at 1 sigma from the
+comparator, the sense copy, its diode and the well follower), and a 20 fF
+capacitor pulls its node down with s after the peak. At 70 C the one-way
+device's L 0.5 gate replica was not saturated, its standing reverse current
+rose twentyfold, and the fast_hot 40 us hold bench missed the 1000 e event
+and held another twice. The one-way device and its replica are now L 2 at
+0.25 nA per square, and a separate follow device (xfw) carries the two-way
+following, so the hold node carries two PMOS diffusions in the bootstrapped
+well. The tracking amplifier has one PMOS pair over the whole range, since
+the hand-over of a complementary pair gave several millivolts of
+level-dependent offset under mismatch. The held error ratio is now 0.22 to
+0.57 over the corners at both settings (hold, tt, slow_cold and fast_hot)
+and 0.40 to 0.71 over the 8 samples at 5 us.
+
+The tracking loop is measured with 0.4 and 3.2 uA forced through the
+one-way device at the baseline and at 0.9 V, and at rest only at 1.4 V. A
+pulse near 1.4 V is at its top and draws little current, and the L 2 device
+cannot pass 0.4 uA there with s at most 0.3 V below vdd.

@@ -102,8 +102,13 @@ they are not part of the sign-off.
 ## 3 Use
 
 `make` runs the channel at the typical corner (the chain, peaking and noise
-benches) and prints their figures. `make check` runs the Python tests, then
+benches, side by side, each reported as it starts and ends with its time)
+and prints their figures. `make check` runs the Python tests, then
 `signoff run signoff/icepeak.toml`, and prints `signoff/pending`.
+
+Every transient bench integrates with Gear's method at a stated largest
+step. `--at tscale=0.5` on `signoff sim` halves that step, which is how each
+figure was shown converged (design notes, section 17).
 
 The project needs `signoff`, the tested sign-off command installed on the
 machine, together with ngspice, the sky130A kit under `$PDK_ROOT` and Python 3
