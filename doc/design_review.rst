@@ -237,15 +237,14 @@ named in the README (schematic netlists).
    * - ID
      - Status
    * - R1
-     - Not shown: the hold row at 40 us is unmet (held values trail the
-       shaper peaks, one event missed at fast_hot), so the minimum-timing
-       case is not yet a passing run.
+     - Passes: the hold bench at 40 us and minimum timing holds each pulse
+       once at every corner (error ratio 0.22 to 0.45).
    * - R2
      - Passes: chain at 0.1 pA at every corner, pm_baseline 89 degrees; the
        hold row passes at 5 us and 10 pA.
    * - R3
-     - Not shown: hold_error_mismatch is unmet (events missed in 3 of 8
-       samples); the noise bench prints the false-trigger rate.
+     - Passes: hold_error_mismatch 0.40 to 0.71 over the 8 samples, 1000 e
+       included; the noise bench prints the false-trigger rate.
    * - R4
      - Passes: droop at most 1.2 mV at 70 C at every corner.
    * - R5
@@ -259,16 +258,31 @@ named in the README (schematic netlists).
    * - R9
      - Open: the datasheet is not written.
    * - C1
-     - Open: baseline_slew is met at slow_cold only; the wait after a
-       change is not yet in a datasheet.
+     - Open: baseline_slew is met at slow_cold and tt (4.3 and
+       6.8 mV/ms) but not at fast_hot (15.1 mV/ms); the wait after a change
+       is not yet in a datasheet.
    * - C2
      - Open: waits for the model and a transistor INL run.
    * - C3
-     - Baseline part passes (under 0.02 mV); comparator offsets are not
-       measured on their own.
+     - Passes: baseline under 0.02 mV; trigger level 14.90 to 15.82 mV and
+       re-arm level 6.25 to 7.14 mV over the 8 samples (0.32 and 0.30 mV at
+       1 sigma).
    * - C4
-     - Passes: trigger 15.1 to 16.5 mV, re-arm 7.0 to 7.4 mV.
+     - Passes: trigger and re-arm levels met at every corner and over the
+       8 samples.
    * - C5
      - Passes: no hold when lockout falls on a tail, at every corner.
    * - C6
      - Taken into every bench that reads a pedestal.
+   * - R10
+     - Passes: every transient deck states gear integration and its largest
+       step, and each figure moved by less than a tenth of its limit at
+       half the step.
+   * - R11
+     - Passes: trigger_level_mismatch, rearm_level_mismatch and
+       hold_error_mismatch are met over the 8 samples.
+   * - R12 to R16, R18, R19
+     - Open: they come with the drawn charge amplifier and the model.
+   * - R17
+     - Passes: the peak comparator stays small; hold_error and
+       hold_error_mismatch are met.
