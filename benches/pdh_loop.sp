@@ -3,10 +3,8 @@
 * pdh_loop.sp  tracking and buffer loop gain, Middlebrook injection
 * =============================================================================
 .option gmin=1e-15
-* Input levels are the corner's baseline, 0.9 V and 1.4 V. The charging
-* currents are forced at the baseline and at 0.9 V, where a 30000 e pulse
-* draws them. Near 1.4 V a pulse is at its top and draws little, and xow
-* cannot pass 0.4 uA there with s at most 0.3 V below vdd.
+* input levels: the corner's baseline (pmos pair), 0.9 V (both pairs) and
+* 1.4 V (nmos pair)
 .param vin  = 0.45
 .param vlow = {vdd < 1.75 ? 0.41 : vdd > 1.85 ? 0.52 : 0.45}
 
@@ -80,11 +78,7 @@ let n = 0
 while n < 3
   let level = levels[n]
   alter vin dc = $&level
-  set currents = ( 0 0.4u 3.2u )
-  if n = 2
-    set currents = ( 0 )
-  end
-  foreach cur $currents
+  foreach cur 0 0.4u 3.2u
     alter ifrc1 dc = $cur
     alter ifrc2 dc = $cur
     ac dec 40 100 1g

@@ -185,8 +185,9 @@ benches, which run at a largest step of tp/250). Each figure was run once at
 table (``signoff sim``, schematic, tt unless stated). The hold pairs were run
 at tt, slow_cold and fast_hot on the fourth cut of the peak detect-and-hold
 (notes 19 and 20), the worst corner being fast_hot at both settings, and
-every one of the six moved by at most 0.045. The other decks' pairs were
-run on the third cut, before those changes.
+every one of the six moved by at most 0.045; on the third cut, which the
+channel simulates today, the 40 us pair at tt was 0.334 and 0.341. The
+other decks' pairs were run on the third cut.
 
 .. list-table::
    :header-rows: 1
@@ -274,6 +275,15 @@ that gave a wrong loop, so each loop keeps a netlist of its own.
 
 19. Comparator offsets larger than the levels
 =============================================
+
+Notes 19 and 20 describe a fourth cut of the peak detect-and-hold (commit
+63ee683). Its sign-off run (.ci/run on a clean clone) met hold_error,
+hold_error_mismatch and both level rows over the mismatch samples, but the
+tracking loop read 0 degrees of margin at slow_cold (stability) and the
+droop bench printed 0.11 mV, under what signoff accepts as millivolts
+without an as_printed entry. The netlist was therefore taken back to the
+third cut, which is what the channel simulates today; the fourth cut is to
+return once its tracking loop is compensated at slow_cold.
 
 The trigger (15 mV, 570 e) and re-arm (7 mV) levels were built-in offsets of
 W 4 L 1 pfet_01v8_lvt pairs with finger ratios 3:4 and 7:8. Over the 8

@@ -237,14 +237,15 @@ named in the README (schematic netlists).
    * - ID
      - Status
    * - R1
-     - Passes: the hold bench at 40 us and minimum timing holds each pulse
-       once at every corner (error ratio 0.22 to 0.45).
+     - Not shown: the hold row at 40 us is unmet (held values trail the
+       shaper peaks, one event missed at fast_hot), so the minimum-timing
+       case is not yet a passing run.
    * - R2
      - Passes: chain at 0.1 pA at every corner, pm_baseline 89 degrees; the
        hold row passes at 5 us and 10 pA.
    * - R3
-     - Passes: hold_error_mismatch 0.40 to 0.71 over the 8 samples, 1000 e
-       included; the noise bench prints the false-trigger rate.
+     - Not shown: hold_error_mismatch is unmet (events missed in 3 of 8
+       samples); the noise bench prints the false-trigger rate.
    * - R4
      - Passes: droop at most 1.2 mV at 70 C at every corner.
    * - R5
@@ -264,12 +265,10 @@ named in the README (schematic netlists).
    * - C2
      - Open: waits for the model and a transistor INL run.
    * - C3
-     - Passes: baseline under 0.02 mV; trigger level 14.90 to 15.82 mV and
-       re-arm level 6.25 to 7.14 mV over the 8 samples (0.32 and 0.30 mV at
-       1 sigma).
+     - Baseline part passes (under 0.02 mV); comparator offsets are not
+       measured on their own.
    * - C4
-     - Passes: trigger and re-arm levels met at every corner and over the
-       8 samples.
+     - Passes: trigger 15.1 to 16.5 mV, re-arm 7.0 to 7.4 mV.
    * - C5
      - Passes: no hold when lockout falls on a tail, at every corner.
    * - C6
@@ -278,11 +277,9 @@ named in the README (schematic netlists).
      - Passes: every transient deck states gear integration and its largest
        step, and each figure moved by less than a tenth of its limit at
        half the step.
-   * - R11
-     - Passes: trigger_level_mismatch, rearm_level_mismatch and
-       hold_error_mismatch are met over the 8 samples.
+   * - R11, R17
+     - Open: a fourth cut of the peak detect-and-hold met the comparator
+       offsets and hold_error_mismatch but left the tracking loop with no
+       margin at slow_cold, and was taken out.
    * - R12 to R16, R18, R19
      - Open: they come with the drawn charge amplifier and the model.
-   * - R17
-     - Passes: the peak comparator stays small; hold_error and
-       hold_error_mismatch are met.
