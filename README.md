@@ -34,33 +34,34 @@ connects them. The ports of the channel are given in the following table.
 
 ## 2 Results
 
-The figures below come from `signoff run signoff/icepeak.toml` on commit
-b500424, run by `.ci/run` in a fresh clone on an 8-core machine in
-25 min 33 s (spec rows 1318 s, planted fault 210 s). Single bench runs took
-up to 9.3 minutes (stability and noise command benches, with every bench
-sharing the cores), over the 5-minute aim. Every figure is from the schematic netlists with estimated wire
-loads; no block is drawn or extracted yet, and the Python model does not
-exist yet. Each row is judged at tt (1.8 V, 27 C), slow_cold (ss, 1.71 V,
-0 C, resistors and capacitors high) and fast_hot (ff, 1.89 V, 70 C, low),
-and with 8 fixed-seed mismatch samples at tt where the row asks for them.
-The results are given in the following table.
+The figures below come from `signoff run signoff/icepeak.toml -j 5` on a
+clean clone of commit f4e3a76, whose circuits, benches and configuration
+equal those of this commit (only `signoff/pending` differs). It took
+20 min 45 s on an 8-core machine that was running other simulations at the
+same time (spec rows 1107 s, planted fault 137 s). Every figure is from the
+schematic netlists with estimated wire loads; no block is drawn or
+extracted yet, and the Python model does not exist yet. Each row is judged
+at tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, 0 C, resistors and capacitors
+high) and fast_hot (ff, 1.89 V, 70 C, low), and with 8 fixed-seed mismatch
+samples at tt where the row asks for them. Every transient used Gear
+integration. The results are given in the following table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| held amplitude at the ADC for 30000 e, 5 us, typical | at least 0.76, at most 0.84 | 0.80318 | V | tt | 0.80318 | 0.80318 | met on the schematic |
-| held amplitude at the ADC for 30000 e, 5 us, every corner | at least 0.6, at most 1 | 0.95416 | V | fast_hot | 0.70239 | 0.95416 | met on the schematic |
-| equivalent noise charge, 5 us, 10 pA leakage | at most 200 | 158.06 | e rms | fast_hot | 128.4 | 158.06 | met on the schematic |
-| equivalent noise charge, 40 us, 10 pA leakage | at most 200 | 164.99 | e rms | fast_hot | 140.63 | 164.99 | met on the schematic |
-| equivalent noise charge, 40 us, 1 pA leakage | at most 100 | 148.91 | e rms | fast_hot | 121.76 | 148.91 | missed on the schematic (stretch) |
-| peaking time, 5 us setting | at least 4, at most 6 | 5.1156 | us | tt | 4.9364 | 5.1156 | met on the schematic |
-| peaking time, 40 us setting | at least 32, at most 48 | 40.791 | us | tt | 39.21 | 40.791 | met on the schematic |
-| ratio of the two peaking times | at least 7.6, at most 8.4 | 7.7755 |  | slow_cold | 7.7755 | 8.0179 | met on the schematic |
-| ratio of the two peaking times, mismatch samples | at least 7.6, at most 8.4 | 8.4164 |  | tt sample 3 | 7.6912 | 8.4164 | missed on the schematic |
+| held amplitude at the ADC for 30000 e, 5 us, typical | at least 0.76, at most 0.84 | 0.80317 | V | tt | 0.80317 | 0.80317 | met on the schematic |
+| held amplitude at the ADC for 30000 e, 5 us, every corner | at least 0.6, at most 1 | 0.95418 | V | fast_hot | 0.70248 | 0.95418 | met on the schematic |
+| equivalent noise charge, 5 us, 10 pA leakage | at most 200 | 158.07 | e rms | fast_hot | 128.4 | 158.07 | met on the schematic |
+| equivalent noise charge, 40 us, 10 pA leakage | at most 200 | 164.98 | e rms | fast_hot | 140.62 | 164.98 | met on the schematic |
+| equivalent noise charge, 40 us, 1 pA leakage | at most 100 | 148.9 | e rms | fast_hot | 121.75 | 148.9 | missed on the schematic (stretch) |
+| peaking time, 5 us setting | at least 4, at most 6 | 5.1155 | us | tt | 4.9362 | 5.1155 | met on the schematic |
+| peaking time, 40 us setting | at least 32, at most 48 | 40.791 | us | tt | 39.211 | 40.791 | met on the schematic |
+| ratio of the two peaking times | at least 7.6, at most 8.4 | 7.7755 |  | slow_cold | 7.7755 | 8.0183 | met on the schematic |
+| ratio of the two peaking times, mismatch samples | at least 7.6, at most 8.4 | 8.4167 |  | tt sample 3 | 7.6917 | 8.4167 | missed on the schematic |
 | integral nonlinearity, 1000 to 30000 e | at most 0.5 |  | %FS |  |  |  | not measured |
 | integral nonlinearity, 1000 to 30000 e, mismatch samples | at most 0.5 |  | %FS |  |  |  | not measured |
 | held peak error over max(1%, 1.5 mV), 1000 to 30000 e | at most 1 |  |  |  |  |  | not measured |
 | held peak error over max(1%, 1.5 mV), 5 us, mismatch samples | at most 1 |  |  |  |  |  | not measured |
-| held peak droop over 1 ms under the ADC load, 70 C | at most 8 | 1.1587 | mV | fast_hot temp=70 | 0.4771 | 1.1587 | met on the schematic |
+| held peak droop over 1 ms under the ADC load, 70 C | at most 8 | 0.7111 | mV | slow_cold temp=70 | 0.3768 | 0.7111 | met on the schematic |
 | phase margin, charge amplifier | at least 45 | 92.46 | deg | slow_cold | 92.46 | 94.5 | met on the schematic |
 | phase margin, second gain stage | at least 45 | 67.25 | deg | slow_cold | 67.25 | 74.24 | met on the schematic |
 | phase margin, first shaper integrator | at least 45 | 83.25 | deg | slow_cold | 83.25 | 84.25 | met on the schematic |
@@ -69,21 +70,31 @@ The results are given in the following table.
 | phase margin, baseline holder loop | at least 45 | 89.4 | deg | fast_hot | 89.4 | 89.59 | met on the schematic |
 | phase margin, tracking loop at rest and while charging | at least 45 | 58.58 | deg | slow_cold | 58.58 | 63.11 | met on the schematic |
 | phase margin, output buffer with the ADC load | at least 45 | 62.47 | deg | fast_hot | 62.47 | 74 | met on the schematic |
-| bias settles within 5% after the supply ramp | at most 100 | 13.571 | us | slow_cold | 12.108 | 13.571 | met on the schematic |
+| bias settles within 5% after the supply ramp | at most 100 | 13.5 | us | slow_cold | 11.986 | 13.5 | met on the schematic |
 | supply power while armed, typical | at most 250 | 137.99 | uW | tt | 137.99 | 137.99 | met on the schematic |
 | model noise against the transistors, worst setting | at most 15 |  | % |  |  |  | not measured |
 | shaper baseline from vref_s at rest, 0.1 pA and 10 pA | at most 1 | 0.0099575 | mV | fast_hot pt_sel=1 | 0.00024933 | 0.0099575 | met on the schematic |
-| baseline holder slew after a live pt_sel change, 10 pA | at most 8 | 15.113 | mV/ms | fast_hot | 6.5317 | 15.113 | missed on the schematic |
+| baseline holder slew after a live pt_sel change, 10 pA | at most 8 | 15.081 | mV/ms | fast_hot | 4.3234 | 15.081 | missed on the schematic |
 | trigger level above vref, 570 e with 60 e of offset either way | at least 13.6, at most 16.8 | 16.536 | mV | fast_hot | 15.131 | 16.536 | met on the schematic |
-| re-arm level above vref, below the trigger and above the noise | at least 3, at most 10 | 7.3611 | mV | fast_hot | 6.9716 | 7.3611 | met on the schematic |
+| re-arm level above vref, below the trigger and above the noise | at least 3, at most 10 | 7.3611 | mV | fast_hot | 6.9719 | 7.3611 | met on the schematic |
 | holds caused by lockout falling on the tail of a pulse | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
 
 The held-peak rows have no single worst figure because some runs gave no
-value, which counts as a failure. At 5 us the held error over max(1%,
-1.5 mV) is 0.51 (tt), 0.22 (slow_cold) and 0.78 (fast_hot); at 40 us it is
-4.2 (tt) and 3.2 (slow_cold), and at fast_hot a hold is released and raised
-again before the next event. Over the 8 mismatch samples at 5 us, five give
-0.15 to 31 and three miss or add a hold.
+value, which counts as a failure. At fast_hot and 40 us the 1000 e event
+raises no hold and another event raises two, and in 4 of the 8 mismatch
+samples at 5 us an event is missed or a hold is added. A fourth cut of the
+peak detect-and-hold (commit 63ee683, design notes 19 and 20) met both
+held-peak rows, with the trigger and re-arm levels within 0.32 mV at
+1 sigma over the 8 samples, but its tracking loop had no phase margin at
+slow_cold in its own `.ci/run` sign-off run, so the channel still carries
+the third cut.
+
+Under that run the command benches took 1.9 to 4.2 minutes a corner. In a
+`.ci/run` with all 8 cores given to signoff and other simulations beside it,
+peaking and noise took 6 to 9.3 minutes a corner, and the spec rows alone
+took 28.8 minutes (that run, on the fourth cut, was stopped during the
+planted fault). This is over the 5-minute and 30-minute aims, because each
+command bench runs three ngspice workers of its own.
 
 Rows that are not met stand in `signoff/pending` with their reasons; the
 model rows wait for the model. The planted fault (a 40 us divider section
