@@ -47,8 +47,10 @@ check: test signoff pending
 test: tools
 	$(PYTHON) -m pytest -q tests
 
+# Eight benches at once on eight cores, one ngspice run each: a command
+# bench starts its runs one after another here (ICEPEAK_WORKERS=1).
 signoff: tools
-	signoff run $(CONFIG)
+	ICEPEAK_WORKERS=1 signoff run -j 8 $(CONFIG)
 
 pending:
 	@echo "signoff/pending:"
@@ -56,7 +58,7 @@ pending:
 
 # block benches at tt, from a configuration written here
 BLOCKS := bias_dc csa_step csa_loop csa_noise gain_step gain_loop shaper_pulse \
-          pdh_hold pdh_loop pdh_droop pdh_dc
+          pdh_hold pdh_track_loop pdh_buffer_loop pdh_droop pdh_dc
 blocks: tools
 	@printf 'include = "signoff/icepeak.limits.toml"\n[library]\ncells = ["bias", "csa", "gain", "shaper", "pdh"]\nschematic = "spice/{cell}.spice"\n[spice]\noptions = "gmin=1e-15 abstol=1e-16"\n' > build/blocks.toml
 	@for bench in $(BLOCKS); do printf '[[bench]]\nname = "%s"\ndeck = "benches/%s.sp"\n' $$bench $$bench >> build/blocks.toml; done

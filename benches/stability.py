@@ -113,11 +113,11 @@ def margin(spec, pt_sel, leakage, netlist, folder, index, start):
     return loop.phase_margin(*loop.run_gain(volt, amp))
 
 
-def pdh_loops(folder):
-    """The pdh's own loop deck: tracking loop at three currents, buffer."""
-    deck = (ROOT / "benches" / "pdh_loop.sp").read_text().split("\n", 1)[1]
-    output = spice.run_deck(deck.replace(".end\n", "").rstrip(), Path(folder) / "pdh_loop", "pdh_loop")
-    return spice.parse_figures(output, ["pm_track_deg", "pm_buffer_deg"])
+def pdh_loop(folder, name, figure):
+    """One of the pdh's own loop decks (tracking loop or buffer)."""
+    deck = (ROOT / "benches" / f"{name}.sp").read_text().split("\n", 1)[1]
+    output = spice.run_deck(deck.replace(".end\n", "").rstrip(), Path(folder) / name, name)
+    return spice.parse_figures(output, [figure])
 
 
 def main():
@@ -128,11 +128,13 @@ def main():
             for pt_sel, leakage in spec.settings]
     settings = list(dict.fromkeys((pt_sel, leakage) for _, _, pt_sel, leakage in jobs))
 
-    # The pdh deck is the longest run and starts first. Every operating
+    # The pdh decks are the longest runs and start first. Every operating
     # point is queued before the loops that wait for it, so that a waiting
     # loop never holds the worker its operating point needs.
-    with ThreadPoolExecutor(max_workers=spice.WORKERS) as pool:
-        futures = [pool.submit(pdh_loops, folder)]
+    with ThreadPoolExecutor(max_workers=spice.workers()) as pool:
+        pdh_runs = [pool.submit(pdh_loop, folder, "pdh_track_loop", "pm_track_deg"),
+                    pool.submit(pdh_loop, folder, "pdh_buffer_loop", "pm_buffer_deg")]
+        futures = list(pdh_runs)
         points = {key: pool.submit(operating_point, *key, folder) for key in settings}
         futures += points.values()
         loops = [pool.submit(lambda job=job: margin(job[1], job[2], job[3], netlist, folder, job[0],
@@ -140,7 +142,9 @@ def main():
                  for job in jobs]
         futures += loops
         try:
-            pdh = futures[0].result()
+            pdh = {}
+            for run in pdh_runs:
+                pdh.update(run.result())
             margins = [future.result() for future in loops]
         except BaseException:
             for future in futures:

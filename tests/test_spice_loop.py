@@ -289,3 +289,19 @@ def test_run_gain_refuses_runs_whose_injection_was_not_switched():
         loop.run_gain(volt[:, :8], amp[:, :8])
     with pytest.raises(loop.LoopError):
         loop.run_gain(volt, amp[:3])
+
+
+def test_workers_from_environment(monkeypatch):
+    monkeypatch.delenv(spice.WORKERS_VARIABLE, raising=False)
+    assert spice.workers() == 3
+    monkeypatch.setenv(spice.WORKERS_VARIABLE, "1")
+    assert spice.workers() == 1
+    monkeypatch.setenv(spice.WORKERS_VARIABLE, "6")
+    assert spice.workers() == 6
+
+
+@pytest.mark.parametrize("raw", ["", "0", "-2", "two", "1.5"])
+def test_workers_garbled_fails(monkeypatch, raw):
+    monkeypatch.setenv(spice.WORKERS_VARIABLE, raw)
+    with pytest.raises(ValueError):
+        spice.workers()

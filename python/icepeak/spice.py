@@ -19,8 +19,19 @@ set ngbehavior=hsa
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 NODE = re.compile(r"^\s*(\S+?)\s*(=)?\s*(\S+)\s*$")
 
-# ngspice runs of one bench at a time, one thread each
-WORKERS = 3
+# ngspice runs of one bench at a time, one thread each. A whole sign-off
+# runs eight benches at once and sets ICEPEAK_WORKERS=1 (Makefile), so that
+# every ngspice run there has a core of its own.
+WORKERS_VARIABLE = "ICEPEAK_WORKERS"
+DEFAULT_WORKERS = 3
+
+
+def workers():
+    """ngspice runs a bench may start side by side: ICEPEAK_WORKERS, or 3."""
+    raw = os.environ.get(WORKERS_VARIABLE, str(DEFAULT_WORKERS))
+    if not raw.isdigit() or int(raw) < 1:
+        raise ValueError(f"{WORKERS_VARIABLE} must be a whole number of at least 1, not {raw!r}")
+    return int(raw)
 
 
 class SpiceError(RuntimeError):
@@ -144,8 +155,8 @@ def nodesets(voltages):
     return "\n".join(f".nodeset v({name})={value:.10g}" for name, value in voltages.items())
 
 
-def run_all(tasks, workers=WORKERS):
-    """Call each task (no arguments) on at most workers threads; results in order.
+def run_all(tasks, count=None):
+    """Call each task (no arguments) on at most count threads (default workers()); results in order.
 
     The first task that raises stops the bench with its error, after the
     tasks already running have ended.
@@ -153,7 +164,7 @@ def run_all(tasks, workers=WORKERS):
     tasks = list(tasks)
     if len(tasks) <= 1:
         return [task() for task in tasks]
-    with ThreadPoolExecutor(max_workers=workers) as pool:
+    with ThreadPoolExecutor(max_workers=count or workers()) as pool:
         futures = [pool.submit(task) for task in tasks]
         try:
             return [future.result() for future in futures]
