@@ -31,89 +31,86 @@ def test_crossing_rate_of_crrc2():
     assert noise.crr_rc_crossing_rate(25e-6) == pytest.approx(3675.5, rel=1e-3)
 
 
-def one_by_one(table):
-    return lambda codes: [table[code] for code in codes]
+def segments(code):
+    return 11 + code
 
 
-def test_trim_search_finds_the_nearest_code():
-    table = {code: 4.0 + 0.3 * code for code in range(8)}
-    code, value, runs = search.trim_search(one_by_one(table), 5.0)
-    assert code == 3
-    assert value == pytest.approx(4.9)
-    assert len(runs) <= 5
+def recorder(table):
+    """measure() over a table of peaking times, keeping the calls it got."""
+    calls = []
+
+    def measure(codes):
+        calls.append(list(codes))
+        return [table[code] for code in codes]
+
+    return measure, calls
+
+
+def test_trim_search_finds_the_nearest_code_in_two_runs():
+    # 4.39, 4.79 and 5.12 us at codes 1 to 3 (tt): code 3 is run, predicts 3,
+    # and code 2 closes the bracket
+    table = {0: 4.0, 1: 4.39, 2: 4.79, 3: 5.12, 4: 5.5, 5: 5.9, 6: 6.3, 7: 6.7}
+    measure, calls = recorder(table)
+    code, value, runs = search.trim_search(measure, 5.0, segments)
+    assert (code, value) == (3, 5.12)
+    assert list(runs) == [3, 2] and calls == [[3], [2]]
+    table[3] = 5.25
+    assert search.trim_search(recorder(table)[0], 5.0, segments)[0] == 2
+
+
+def test_trim_search_follows_the_prediction_from_the_start_code():
+    # times in proportion to the segments: 5 us lies at 17.5 segments, between
+    # codes 6 (4.91) and 7 (5.19); the prediction runs code 6, then code 7
+    table = {code: 0.2886 * segments(code) for code in range(8)}
+    measure, calls = recorder(table)
+    code, _, runs = search.trim_search(measure, 5.0, segments)
+    assert code == 6 and list(runs) == [3, 6, 7]
+    # the same times a tenth slow: code 3 is 4.49, prediction 15.6 segments
+    table = {code: 0.3205 * segments(code) for code in range(8)}
+    code, _, runs = search.trim_search(recorder(table)[0], 5.0, segments)
+    assert code == 5 and sorted(runs) == [3, 4, 5]
+
+
+def test_trim_search_steps_on_when_the_prediction_falls_short():
+    # uneven steps: every target between and beyond the codes ends on the
+    # nearest code, with the two codes around the target run
+    table = {code: 3.9 + 0.25 * code + 0.02 * code * code for code in range(8)}
+    values = sorted(table.values())
+    targets = [values[0] - 1, values[-1] + 1] + [value + delta for value in values for delta in (-0.05, 0.07)]
+    for target in targets:
+        code, value, runs = search.trim_search(recorder(table)[0], target, segments)
+        nearest = min(table, key=lambda key: abs(table[key] - target))
+        assert code == nearest and value == table[nearest]
+        below = [key for key in runs if runs[key] <= target]
+        above = [key for key in runs if runs[key] >= target]
+        assert (not below and 0 in runs) or (not above and 7 in runs) or \
+            min(above) - max(below) <= 1
 
 
 def test_trim_search_at_the_ends():
     table = {code: 5.5 + 0.3 * code for code in range(8)}
-    assert search.trim_search(one_by_one(table), 5.0)[0] == 0
+    assert search.trim_search(recorder(table)[0], 5.0, segments)[0] == 0
     table = {code: 2.0 + 0.3 * code for code in range(8)}
-    assert search.trim_search(one_by_one(table), 5.0)[0] == 7
+    assert search.trim_search(recorder(table)[0], 5.0, segments)[0] == 7
 
 
 def test_trim_search_refuses_a_falling_response():
     table = {code: 6.0 - 0.3 * code for code in range(8)}
     with pytest.raises(ValueError):
-        search.trim_search(one_by_one(table), 5.0)
-
-
-def sequential(table, target):
-    """The binary search one code at a time, as a reference."""
-    low, high, runs = 0, 7, {}
-    for _ in range(3):
-        if low > high:
-            break
-        middle = (low + high) // 2
-        runs.setdefault(middle, table[middle])
-        low, high = (middle + 1, high) if runs[middle] < target else (low, middle - 1)
-    for index in (low, high):
-        if 0 <= index <= 7 and index not in runs:
-            runs[index] = table[index]
-    return min(runs, key=lambda key: abs(runs[key] - target)), runs
-
-
-def test_batched_search_matches_the_sequential_one_in_two_rounds():
-    # uneven steps, the target between every pair of codes and beyond both ends
-    table = {code: 3.9 + 0.25 * code + 0.02 * code * code for code in range(8)}
-    values = sorted(table.values())
-    targets = [values[0] - 1, values[-1] + 1] + [value + delta for value in values for delta in (-0.05, 0.07)]
-    for target in targets:
-        rounds = []
-
-        def measure(codes):
-            rounds.append(list(codes))
-            return [table[code] for code in codes]
-
-        code, value, runs = search.trim_search(measure, target, batch=3)
-        expected_code, expected_runs = sequential(table, target)
-        assert code == expected_code and value == table[code]
-        assert list(runs.items()) == list(expected_runs.items())
-        assert len(rounds) <= 2 and all(len(batch) <= 3 for batch in rounds)
-        assert rounds[0][0] == 3
-
-
-def test_batched_search_takes_the_nearer_of_the_two_codes_around_the_target():
-    # 4.39, 4.79 and 5.12 us at codes 1 to 3 pick code 3; moved down, code 2
-    table = {0: 4.0, 1: 4.39, 2: 4.79, 3: 5.12, 4: 5.5, 5: 5.9, 6: 6.3, 7: 6.7}
-    code, _, runs = search.trim_search(one_by_one(table), 5.0, batch=3)
-    assert code == 3 and sorted(runs) == [1, 2, 3]
-    table[3] = 5.25
-    assert search.trim_search(one_by_one(table), 5.0, batch=3)[0] == 2
-
-
-def test_batched_search_checks_the_codes_it_does_not_use():
-    # code 5 is measured ahead and falls below code 3: refused
-    table = {0: 4.0, 1: 4.39, 2: 4.79, 3: 5.12, 4: 5.5, 5: 5.0, 6: 6.3, 7: 6.7}
+        search.trim_search(recorder(table)[0], 5.0, segments)
+    # a dip between the codes it runs
+    table = {0: 4.0, 1: 4.39, 2: 5.3, 3: 5.12, 4: 5.5, 5: 5.9, 6: 6.3, 7: 6.7}
     with pytest.raises(ValueError):
-        search.trim_search(one_by_one(table), 5.0, batch=3)
+        search.trim_search(recorder(table)[0], 5.0, segments)
 
 
 def test_trim_search_refuses_missing_or_garbled_times():
     table = {code: 4.0 + 0.3 * code for code in range(8)}
     with pytest.raises(ValueError):
-        search.trim_search(lambda codes: [table[code] for code in codes][:-1], 5.0, batch=3)
+        search.trim_search(lambda codes: [], 5.0, segments)
     with pytest.raises(ValueError):
-        search.trim_search(lambda codes: [float("nan")] * len(codes), 5.0, batch=3)
+        search.trim_search(lambda codes: [float("nan")] * len(codes), 5.0, segments)
     with pytest.raises(ValueError):
-        search.trim_search(one_by_one(table), 5.0, batch=0)
+        search.trim_search(recorder(table)[0], 5.0, segments, codes=[])
     with pytest.raises(ValueError):
-        search.trim_search(one_by_one(table), 5.0, codes=[])
+        search.trim_search(recorder(table)[0], 5.0, segments, start=9)

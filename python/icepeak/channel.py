@@ -9,13 +9,21 @@ from pathlib import Path
 
 from . import benchlib, search, spice, waves
 
-EVENT = 10e-6
+# The event comes 4 us after clear falls (at 2 us); the pdh is ready about
+# 1.2 us after clear falls (hold bench), and the baseline is read 0.5 us
+# before the event.
+CLEAR_UNTIL = 2e-6
+EVENT = 6e-6
 ROOT = Path(__file__).resolve().parents[2]
 TOP = ROOT / "spice" / "icepeak.spice"
 OPTIONS = ".option gmin=1e-15 abstol=1e-16"
 
 # transient step tp/250; --at tscale=0.5 (SIGNOFF_TSCALE) halves it for the convergence check
 STEPS_PER_PEAKING = 250
+# An event run ends this many peaking times after the event: the latest
+# peak (code 7, 18 segments against 14 at code 3, slow_cold) comes at about
+# 1.6 tp.
+AFTER_EVENT = 2.5
 STEP_SCALE = "SIGNOFF_TSCALE"
 
 
@@ -42,12 +50,12 @@ def transient(pt_sel):
     """
     tp = peaking_setting(pt_sel)
     step = tp / STEPS_PER_PEAKING * step_scale()
-    return f".option method=gear\n.tran {step:.6g} {EVENT + 4 * tp:.6g} 0 {step:.6g}"
+    return f".option method=gear\n.tran {step:.6g} {EVENT + AFTER_EVENT * tp:.6g} 0 {step:.6g}"
 
 
 def _event(pt_sel, code, leakage, electrons, folder):
     tp = peaking_setting(pt_sel)
-    stop = EVENT + 4 * tp
+    stop = EVENT + AFTER_EVENT * tp
     name = f"event_{pt_sel}_{code}_{leakage:.0e}_{electrons}"
     # Each run has a folder of its own. The waveform is written to the
     # bench folder, where the pulse plot reads it.
@@ -55,7 +63,7 @@ def _event(pt_sel, code, leakage, electrons, folder):
     body = "\n".join([
         OPTIONS,
         f".include {TOP}",
-        benchlib.channel(pt_sel, code, leakage, [(EVENT, electrons)]),
+        benchlib.channel(pt_sel, code, leakage, [(EVENT, electrons)], clear_until=CLEAR_UNTIL),
         transient(pt_sel),
         ".control",
         "run",
@@ -76,16 +84,17 @@ def shaper_event(pt_sel, code, leakage, electrons, folder):
     return tpeak, amplitude
 
 
+def segments(code):
+    """Segments of a divided resistor at a trim code: Rp = (11 + code) segments (shaper_rp)."""
+    return 11 + code
+
+
 def find_trim(folder, target_us=5.0, leakage=1e-12, electrons=30000):
-    """Trim code whose 5 us peaking time lies nearest the target.
-
-    Each round of the search runs up to WORKERS codes side by side.
-    """
+    """Trim code whose 5 us peaking time lies nearest the target."""
     def measure(codes):
-        return spice.run_all(
-            [lambda code=code: shaper_event(0, code, leakage, electrons, folder)[0] for code in codes])
+        return [shaper_event(0, code, leakage, electrons, folder)[0] for code in codes]
 
-    return search.trim_search(measure, target_us, batch=spice.WORKERS)
+    return search.trim_search(measure, target_us, segments)
 
 
 def output_noise(pt_sel, code, leakage, temperature, folder, start=None):
