@@ -97,29 +97,29 @@ while n < 3
   alterparam vin = $&level
   reset
   ac dec 40 100 1g
-let tv3  = -v(out3)/v(xdut3.bf)
-let ti4  = -i(vx4)/i(vy4)
-let t3   = (tv3*ti4 - 1)/(tv3 + ti4 + 2)
-let tdb3 = db(t3)
-let tph3 = 180/pi*cph(t3)
-let fc_load = -1
-let ph_load = -180
-let fc_free = -1
-let ph_free = -180
-meas ac fc_load when tdb3=0 fall=1
-meas ac ph_load find tph3 when tdb3=0 fall=1
-let tv5  = -v(out5)/v(xdut5.bf)
-let ti6  = -i(vx6)/i(vy6)
-let t5   = (tv5*ti6 - 1)/(tv5 + ti6 + 2)
-let tdb5 = db(t5)
-let tph5 = 180/pi*cph(t5)
-meas ac fc_free when tdb5=0 fall=1
-meas ac ph_free find tph5 when tdb5=0 fall=1
-let loaded_deg = 180 + ph_load
-let free_deg = 180 + ph_free
-let loaded_khz = fc_load/1e3
-let free_khz = fc_free/1e3
-echo "buffer at $&level V: loaded $&loaded_khz kHz $&loaded_deg deg, free $&free_khz kHz $&free_deg deg"
+  let tv3  = -v(out3)/v(xdut3.bf)
+  let ti4  = -i(vx4)/i(vy4)
+  let t3   = (tv3*ti4 - 1)/(tv3 + ti4 + 2)
+  let tdb3 = db(t3)
+  let tph3 = 180/pi*cph(t3)
+  let fc_load = -1
+  let ph_load = -180
+  let fc_free = -1
+  let ph_free = -180
+  meas ac fc_load when tdb3=0 fall=1
+  meas ac ph_load find tph3 when tdb3=0 fall=1
+  let tv5  = -v(out5)/v(xdut5.bf)
+  let ti6  = -i(vx6)/i(vy6)
+  let t5   = (tv5*ti6 - 1)/(tv5 + ti6 + 2)
+  let tdb5 = db(t5)
+  let tph5 = 180/pi*cph(t5)
+  meas ac fc_free when tdb5=0 fall=1
+  meas ac ph_free find tph5 when tdb5=0 fall=1
+  let loaded_deg = 180 + ph_load
+  let free_deg = 180 + ph_free
+  let loaded_khz = fc_load/1e3
+  let free_khz = fc_free/1e3
+  echo "buffer at $&level V: loaded $&loaded_khz kHz $&loaded_deg deg, free $&free_khz kHz $&free_deg deg"
   if loaded_deg < pm_buf
     let pm_buf = loaded_deg
   end

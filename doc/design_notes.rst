@@ -186,7 +186,7 @@ table (``signoff sim``, schematic, tt unless stated). The hold pairs were run
 at tt, slow_cold and fast_hot on the fourth cut of the peak detect-and-hold
 (notes 19 and 20), the worst corner being fast_hot at both settings, and
 every one of the six moved by at most 0.045; on the third cut, which the
-channel simulates today, the 40 us pair at tt was 0.334 and 0.341. The
+channel simulated then, the 40 us pair at tt was 0.334 and 0.341. The
 other decks' pairs were run on the third cut.
 
 .. list-table::
@@ -282,8 +282,8 @@ hold_error_mismatch and both level rows over the mismatch samples, but the
 tracking loop read 0 degrees of margin at slow_cold (stability) and the
 droop bench printed 0.11 mV, under what signoff accepts as millivolts
 without an as_printed entry. The netlist was therefore taken back to the
-third cut, which is what the channel simulates today; the fourth cut is to
-return once its tracking loop is compensated at slow_cold.
+third cut, which the channel simulated until the fifth cut (notes 21 to
+23) brought the fourth back with its repairs.
 
 The trigger (15 mV, 570 e) and re-arm (7 mV) levels were built-in offsets of
 W 4 L 1 pfet_01v8_lvt pairs with finger ratios 3:4 and 7:8. Over the 8
@@ -324,3 +324,79 @@ The tracking loop is measured with 0.4 and 3.2 uA forced through the
 one-way device at the baseline and at 0.9 V, and at rest only at 1.4 V. A
 pulse near 1.4 V is at its top and draws little current, and the L 2 device
 cannot pass 0.4 uA there with s at most 0.3 V below vdd.
+
+21. Tracking amplifier and buffer out of range at the top
+========================================================
+
+The 0 degrees of the fourth cut at slow_cold was not a compensation fault.
+At 1.71 V and 0 C the PMOS input pairs of the tracking amplifier and of the
+output buffer run out of tail headroom above about 1.2 V: with the input at
+1.4 V the tracking tail sat at 1.702 V, 8 mV below vdd, and h settled 9 mV
+below the input (operating point of the pdh_loop deck). The loop then has
+no crossing. Each amplifier now has a weak NMOS pair (0.7 uA) besides its
+PMOS pair, with a diode in its tail that keeps it off below about 0.8 V, so
+the small events see the PMOS pair alone and the hand-over offset lands
+where the 1% term of the hold limit dominates. The margins are 62.0 to
+63.2 degrees for the tracking loop and 66.3 to 72.0 degrees for the buffer
+over the three corners (pdh_track_loop and pdh_buffer_loop, schematic; at
+1.4 V and slow_cold the tracking loop crosses at 43 kHz with 110 degrees).
+
+22. Latches flipped within one simulator step
+=============================================
+
+In mismatch sample 1 of the hold bench (tt, 5 us) the ready, re-arm and arm
+latches all set within one 24 ns step at 92.1 us, with no set input high,
+while the level comparator's output was moving. The channel then held at
+94 us with no event, and the readout voided the sample (two samples after
+the first hold). A side of a latch carries 0.3 pF; at a 60 ns step that is
+a conductance of 5 uS against the tens of microsiemens of the cross-coupled
+NOR pull-downs, so a Newton iteration could land on the other state. The
+latch (pdh_latch) now keeps strong set and reset devices but starves its
+cross-coupled pull-downs to about 25 nA (an L 8 tail at vnb), so one step
+cannot move a side far. The same sample then holds each event once
+(hold bench rerun on its netlist), and the hold rows are met at every
+corner and in every sample (the sign-off run named in the README). At tt the
+fifth cut's figures moved as follows at half the step (signoff sim with
+tscale 0.5, against a whole sign-off run of the same netlist at 1):
+hold.error_ratio 0.448 to 0.455 at 5 us and 0.260 to 0.257 at 40 us,
+chain.held_v 0.80443 to 0.80436 V, droop.droop_mv 0.0093 to 0.0091 mV,
+power.power_uw 163.03 uW at both and startup.settle_us 12.47 to 12.71 us,
+each well within a tenth of its limit.
+
+23. Loop decks found the latches half-set
+=========================================
+
+With the starved latches the operating point of the pdh loop decks landed
+with the hold latch half-way (q and qb both at 1.33 V at tt) and the hold
+node pulled to -0.49 V by the forced charging current, so the tracking loop
+had no crossing at tt and fast_hot. Nodesets on every latch and logic node,
+nodesets from the end of a transient started from reset, stepping the
+current up from an operating point at rest, and a resistor in place of the
+forced current all left some case in a wrong state. The decks now hold the
+latch outputs in the tracking state with sources of the bench (the loops run
+through none of them), and each case starts its operating point afresh
+(alterparam, then reset); carried over from the case before, the deck had
+once settled on a state with no loop gain at tt, 0.9 V and 0.4 uA. The pdh
+loops are two decks run as parallel workers (tracking, buffer), 18 to 36 s
+each at a corner instead of 130 s for the joint deck.
+
+24. Sign-off runs over five minutes under full load
+===================================================
+
+With signoff running eight benches at once and each command bench starting
+three ngspice workers, 14 to 24 ngspice runs shared the 8 cores, and single
+runs took up to 7.1 minutes (noise at slow_cold) in a whole sign-off
+(signoff run -j 8 on the working tree, spec rows 1040 s). Two changes: the
+sign-off (``make check``) sets ICEPEAK_WORKERS=1, so a command bench starts
+its ngspice runs one after another and every run has a core of its own, and
+an event run of the trim search and the noise gain ends 2.5 peaking times
+after the event instead of 4. The latest peak the search can meet is code 7
+at slow_cold, about 8.2 us or 1.6 peaking times: code 3 peaks at 6.36 us
+there, and a time constant goes with the segment count, 18 at code 7
+against 14 at code 3. The trim search now predicts its code from the
+first run (code 3) by the segment counts and then steps to the neighbour
+across the target, two or three event runs where the binary search took
+three or four. In ``.ci/run`` on a clean clone of commit 3e218ee, with
+nothing else running, the longest single runs were stability and noise at
+slow_cold (209 and 208 s), the spec rows took 742 s and the whole of CI
+14 min 10 s.

@@ -237,23 +237,23 @@ named in the README (schematic netlists).
    * - ID
      - Status
    * - R1
-     - Not shown: the hold row at 40 us is unmet (held values trail the
-       shaper peaks, one event missed at fast_hot), so the minimum-timing
-       case is not yet a passing run.
+     - Passes: hold_error 0.23 to 0.64 at both settings and every corner,
+       the 40 us runs at the minimum read timing with one hold an event.
    * - R2
      - Passes: chain at 0.1 pA at every corner, pm_baseline 89 degrees; the
-       hold row passes at 5 us and 10 pA.
+       hold row passes at both settings and 10 pA.
    * - R3
-     - Not shown: hold_error_mismatch is unmet (events missed in 3 of 8
-       samples); the noise bench prints the false-trigger rate.
+     - Passes: hold_error_mismatch 0.35 to 0.67 over the 8 samples, each
+       event held once; the noise bench prints the false-trigger rate.
    * - R4
-     - Passes: droop at most 1.2 mV at 70 C at every corner.
+     - Passes: droop at most 0.13 mV at 70 C at every corner.
    * - R5
      - Passes: chain at 0.1 pA at every corner, fast_hot included.
    * - R6
      - Open: inl_mismatch waits for the model.
    * - R7
-     - Passes: tracking loop at least 58 degrees at rest, 0.4 uA and 3.2 uA.
+     - Passes: tracking loop at least 62 degrees at rest, 0.4 uA and 3.2 uA
+       (at rest only at 1.4 V), with the latches held in the tracking state.
    * - R8
      - Passes: function 0.70 to 0.95 V over the corners, function_tt 0.80 V.
    * - R9
@@ -265,10 +265,13 @@ named in the README (schematic netlists).
    * - C2
      - Open: waits for the model and a transistor INL run.
    * - C3
-     - Baseline part passes (under 0.02 mV); comparator offsets are not
-       measured on their own.
+     - Baseline part passes (under 0.02 mV). The trigger and re-arm levels
+       spread 0.25 and 0.23 mV at 1 sigma over the 8 samples (3 sigma under
+       the 1.2 mV budget); the peak comparator's offset is not measured on
+       its own.
    * - C4
-     - Passes: trigger 15.1 to 16.5 mV, re-arm 7.0 to 7.4 mV.
+     - Passes: trigger 14.4 to 15.8 mV and re-arm 6.1 to 6.9 mV over the
+       corners, 14.7 to 15.4 mV and 6.1 to 6.7 mV over the 8 samples.
    * - C5
      - Passes: no hold when lockout falls on a tail, at every corner.
    * - C6
@@ -278,8 +281,9 @@ named in the README (schematic netlists).
        step, and each figure moved by less than a tenth of its limit at
        half the step.
    * - R11, R17
-     - Open: a fourth cut of the peak detect-and-hold met the comparator
-       offsets and hold_error_mismatch but left the tracking loop with no
-       margin at slow_cold, and was taken out.
+     - Pass: the fifth cut of the peak detect-and-hold takes both levels
+       from one comparator of large units (rows trigger_level_mismatch and
+       rearm_level_mismatch) and decides the peak in the current domain;
+       hold_error_mismatch is met.
    * - R12 to R16, R18, R19
      - Open: they come with the drawn charge amplifier and the model.
