@@ -49,38 +49,20 @@ iz6     0       j6      dc 0 ac 1
 * none of them, but left free the operating point found them half-way or in
 * hold with the charging current forced, in a different state at each
 * corner (the latches are bistable at dc).
-vs_3_rdy   xdut3.rdy   0 {vdd}
-vs_3_rdyb  xdut3.rdyb  0 0
-vs_3_ok    xdut3.ok    0 {vdd}
-vs_3_okb   xdut3.okb   0 0
-vs_3_arm   xdut3.arm   0 0
-vs_3_armb  xdut3.armb  0 {vdd}
-vs_3_hq    xdut3.hq    0 0
-vs_3_hqb   xdut3.hqb   0 {vdd}
-vs_4_rdy   xdut4.rdy   0 {vdd}
-vs_4_rdyb  xdut4.rdyb  0 0
-vs_4_ok    xdut4.ok    0 {vdd}
-vs_4_okb   xdut4.okb   0 0
-vs_4_arm   xdut4.arm   0 0
-vs_4_armb  xdut4.armb  0 {vdd}
-vs_4_hq    xdut4.hq    0 0
-vs_4_hqb   xdut4.hqb   0 {vdd}
-vs_5_rdy   xdut5.rdy   0 {vdd}
-vs_5_rdyb  xdut5.rdyb  0 0
-vs_5_ok    xdut5.ok    0 {vdd}
-vs_5_okb   xdut5.okb   0 0
-vs_5_arm   xdut5.arm   0 0
-vs_5_armb  xdut5.armb  0 {vdd}
-vs_5_hq    xdut5.hq    0 0
-vs_5_hqb   xdut5.hqb   0 {vdd}
-vs_6_rdy   xdut6.rdy   0 {vdd}
-vs_6_rdyb  xdut6.rdyb  0 0
-vs_6_ok    xdut6.ok    0 {vdd}
-vs_6_okb   xdut6.okb   0 0
-vs_6_arm   xdut6.arm   0 0
-vs_6_armb  xdut6.armb  0 {vdd}
-vs_6_hq    xdut6.hq    0 0
-vs_6_hqb   xdut6.hqb   0 {vdd}
+.subckt tracking_state vdd rdy rdyb ok okb arm armb hq hqb
+vrdy    rdy     0       {vdd}
+vrdyb   rdyb    0       0
+vok     ok      0       {vdd}
+vokb    okb     0       0
+varm    arm     0       0
+varmb   armb    0       {vdd}
+vhq     hq      0       0
+vhqb    hqb     0       {vdd}
+.ends tracking_state
+xst3    vdd xdut3.rdy xdut3.rdyb xdut3.ok xdut3.okb xdut3.arm xdut3.armb xdut3.hq xdut3.hqb tracking_state
+xst4    vdd xdut4.rdy xdut4.rdyb xdut4.ok xdut4.okb xdut4.arm xdut4.armb xdut4.hq xdut4.hqb tracking_state
+xst5    vdd xdut5.rdy xdut5.rdyb xdut5.ok xdut5.okb xdut5.arm xdut5.armb xdut5.hq xdut5.hqb tracking_state
+xst6    vdd xdut6.rdy xdut6.rdyb xdut6.ok xdut6.okb xdut6.arm xdut6.armb xdut6.hq xdut6.hqb tracking_state
 
 * A failed crossing search leaves the preset -1 kHz and 0 deg, which then
 * counts as the worst margin. Each level starts its operating point afresh

@@ -39,22 +39,18 @@ iz2     0       j2      dc 0 ac 1
 * none of them, but left free the operating point found them half-way or in
 * hold with the charging current forced, in a different state at each
 * corner (the latches are bistable at dc).
-vs_1_rdy   xdut1.rdy   0 {vdd}
-vs_1_rdyb  xdut1.rdyb  0 0
-vs_1_ok    xdut1.ok    0 {vdd}
-vs_1_okb   xdut1.okb   0 0
-vs_1_arm   xdut1.arm   0 0
-vs_1_armb  xdut1.armb  0 {vdd}
-vs_1_hq    xdut1.hq    0 0
-vs_1_hqb   xdut1.hqb   0 {vdd}
-vs_2_rdy   xdut2.rdy   0 {vdd}
-vs_2_rdyb  xdut2.rdyb  0 0
-vs_2_ok    xdut2.ok    0 {vdd}
-vs_2_okb   xdut2.okb   0 0
-vs_2_arm   xdut2.arm   0 0
-vs_2_armb  xdut2.armb  0 {vdd}
-vs_2_hq    xdut2.hq    0 0
-vs_2_hqb   xdut2.hqb   0 {vdd}
+.subckt tracking_state vdd rdy rdyb ok okb arm armb hq hqb
+vrdy    rdy     0       {vdd}
+vrdyb   rdyb    0       0
+vok     ok      0       {vdd}
+vokb    okb     0       0
+varm    arm     0       0
+varmb   armb    0       {vdd}
+vhq     hq      0       0
+vhqb    hqb     0       {vdd}
+.ends tracking_state
+xst1    vdd xdut1.rdy xdut1.rdyb xdut1.ok xdut1.okb xdut1.arm xdut1.armb xdut1.hq xdut1.hqb tracking_state
+xst2    vdd xdut2.rdy xdut2.rdyb xdut2.ok xdut2.okb xdut2.arm xdut2.armb xdut2.hq xdut2.hqb tracking_state
 
 * A failed crossing search leaves the preset -1 kHz and 0 deg, which then
 * counts as the worst margin. Each case starts its operating point afresh
