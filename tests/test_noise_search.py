@@ -39,9 +39,9 @@ def recorder(table):
     """measure() over a table of peaking times, keeping the calls it got."""
     calls = []
 
-    def measure(codes):
-        calls.append(list(codes))
-        return [table[code] for code in codes]
+    def measure(code):
+        calls.append(code)
+        return table[code]
 
     return measure, calls
 
@@ -53,7 +53,7 @@ def test_trim_search_finds_the_nearest_code_in_two_runs():
     measure, calls = recorder(table)
     code, value, runs = search.trim_search(measure, 5.0, segments)
     assert (code, value) == (3, 5.12)
-    assert list(runs) == [3, 2] and calls == [[3], [2]]
+    assert list(runs) == [3, 2] and calls == [3, 2]
     table[3] = 5.25
     assert search.trim_search(recorder(table)[0], 5.0, segments)[0] == 2
 
@@ -107,9 +107,11 @@ def test_trim_search_refuses_a_falling_response():
 def test_trim_search_refuses_missing_or_garbled_times():
     table = {code: 4.0 + 0.3 * code for code in range(8)}
     with pytest.raises(ValueError):
-        search.trim_search(lambda codes: [], 5.0, segments)
+        search.trim_search(lambda code: None, 5.0, segments)
     with pytest.raises(ValueError):
-        search.trim_search(lambda codes: [float("nan")] * len(codes), 5.0, segments)
+        search.trim_search(lambda code: float("nan"), 5.0, segments)
+    with pytest.raises(ValueError):
+        search.trim_search(lambda code: "5.0", 5.0, segments)
     with pytest.raises(ValueError):
         search.trim_search(recorder(table)[0], 5.0, segments, codes=[])
     with pytest.raises(ValueError):

@@ -91,8 +91,8 @@ def segments(code):
 
 def find_trim(folder, target_us=5.0, leakage=1e-12, electrons=30000):
     """Trim code whose 5 us peaking time lies nearest the target."""
-    def measure(codes):
-        return [shaper_event(0, code, leakage, electrons, folder)[0] for code in codes]
+    def measure(code):
+        return shaper_event(0, code, leakage, electrons, folder)[0]
 
     return search.trim_search(measure, target_us, segments)
 

@@ -16,8 +16,8 @@ def trim_search(measure, target, segments, codes=CODES, start=3):
     first; its time, scaled by the segment counts, predicts the code to run
     next. The search then steps one code at a time towards the target until
     two neighbouring codes lie on either side of it, or it reaches an end of
-    the codes. measure(list of codes) returns their peaking times in order;
-    each call here holds one code. Returns (code, value, runs), runs holding
+    the codes. measure(code) returns the peaking time of one code. Returns
+    (code, value, runs), runs holding
     the codes run in the order they ran. Times that do not rise with the
     code are refused.
     """
@@ -29,12 +29,10 @@ def trim_search(measure, target, segments, codes=CODES, start=3):
     runs = {}
 
     def run(code):
-        values = list(measure([code]))
-        if len(values) != 1:
-            raise ValueError(f"{len(values)} peaking times for one code")
-        if not math.isfinite(values[0]):
-            raise ValueError(f"peaking time of code {code} is not finite: {values[0]}")
-        runs[code] = values[0]
+        value = measure(code)
+        if not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ValueError(f"peaking time of code {code} is not a finite number: {value!r}")
+        runs[code] = value
 
     run(start)
     predicted = min(codes, key=lambda code: abs(runs[start] * segments(code) / segments(start) - target))
