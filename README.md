@@ -36,9 +36,11 @@ connects them. The ports of the channel are given in the following table.
 
 The figures below come from `.ci/run` (that is, `make check`, which runs
 `signoff run -j 8` with one ngspice run a bench at a time) on a clean clone
-of commit 3e218ee with an empty HOME. Its circuits, benches and
-configuration equal those of this commit; only documents and
-`signoff/pending` differ. It ended SIGNOFF OPEN in 14 min 10 s on an 8-core
+of commit 3e218ee with an empty HOME. Its circuits and configuration
+equal those of this commit. Since then the benches changed only in form
+(the pdh loop decks' state sources as one subcircuit, one trim-search call
+a code), with the same figures at tt, and the documents and
+`signoff/pending` changed. It ended SIGNOFF OPEN in 14 min 10 s on an 8-core
 machine with nothing else running (spec rows 742 s, planted fault 104 s);
 no single bench run took more than 209 s. Every figure is from the
 schematic netlists with estimated wire loads; no block is drawn or
