@@ -6,7 +6,7 @@ CONFIG  := signoff/icepeak.toml
 PYTHON  ?= python3
 TYPICAL := chain peaking noise
 
-.PHONY: all tools check test signoff pending blocks gmid clean
+.PHONY: all tools check test signoff pending blocks layout gmid clean
 
 # channel at the typical corner, the benches side by side
 all: tools
@@ -65,6 +65,11 @@ blocks: tools
 	@for bench in $(BLOCKS); do \
 		signoff sim build/blocks.toml $$bench --corner tt --samples 0 --out build/blocks/$$bench 2>&1 | grep -v '^Not a sign-off'; \
 	done
+
+# drawn charge amplifier, generated (never committed)
+layout:
+	@mkdir -p build/gds
+	$(PYTHON) layout/csa.py build/gds/csa.gds
 
 # gm/ID tables, generated
 gmid:

@@ -1,8 +1,9 @@
-csa loop gain by Middlebrook injection in the Cf path
+csa loop gain by Middlebrook injection at the input gate
 * =============================================================================
 * csa_loop.sp  charge amplifier phase margin, 0.1 pA and 10 pA
 * =============================================================================
 .option gmin=1e-15 abstol=1e-16
+.include benches/lib/vgf_replica.inc
 
 * -----------------------------------------------------------------------------
 * Supplies, bias lines, vgf replicas
@@ -10,53 +11,41 @@ csa loop gain by Middlebrook injection in the Cf path
 vdd     vdd   0  {vdd}
 iib1    ib1   0  1u
 iib2    ib2   0  1u
-iib3    ib3   0  1u
 vrep    rep   0  0.8
-xrep1   vgf1  vgf1 rep csa_unit
+xrep1   vgf1  rep  vgf_replica
 irep1   vgf1  0  1p
-xrep2   vgf2  vgf2 rep csa_unit
+xrep2   vgf2  rep  vgf_replica
 irep2   vgf2  0  1p
-xrep3   vgf3  vgf3 rep csa_unit
-irep3   vgf3  0  1p
 
 * -----------------------------------------------------------------------------
-* Loops broken between out and the top plate of Cf; Mf stays closed for DC
-* About 1.3 fF from in to out through Mf (its gate follows out) also stays
-* closed, so the low-frequency figure is the Cf path's share of the loop gain.
+* Loops broken at the input device's gate, a port of the csa
 * -----------------------------------------------------------------------------
+* The break is outside the cell, so that the drawn cell's flat extraction
+* runs here as it is. vinj carries no DC, so Mf holds the rest point.
 cdet1   in1   0  200f
 ileak1  in1   0  0.1p
 cload1  out1  0  50f
 vpz1    pz1   0  0.45
-xamp1   vdd 0 in1 out1 ib1 csa_amp
-xfb1    in1 out1 top1 pz1 vgf1 csa_feedback
-vinj1   top1  out1 dc 0 ac 1
-iinj1   0     top1 dc 0 ac 0
+x1      vdd 0 in1 gate1 out1 pz1 vgf1 ib1 csa
+vinj1   gate1 in1  dc 0 ac 1
+iinj1   0     gate1 dc 0 ac 0
 
 cdet2   in2   0  200f
 ileak2  in2   0  10p
 cload2  out2  0  50f
 vpz2    pz2   0  0.45
-xamp2   vdd 0 in2 out2 ib2 csa_amp
-xfb2    in2 out2 top2 pz2 vgf2 csa_feedback
-vinj2   top2  out2 dc 0 ac 1
-iinj2   0     top2 dc 0 ac 0
-
-* closed reference copy for the rest point
-cdet3   in3   0  200f
-ileak3  in3   0  1p
-cload3  out3  0  50f
-vpz3    pz3   0  0.45
-x3      vdd 0 in3 out3 pz3 vgf3 ib3 csa
+x2      vdd 0 in2 gate2 out2 pz2 vgf2 ib2 csa
+vinj2   gate2 in2  dc 0 ac 1
+iinj2   0     gate2 dc 0 ac 0
 
 .control
 op
-print v(out1) v(out2) v(out3) v(in1) v(in2) v(x3.xamp.fold) v(x3.xamp.cp) v(x3.xamp.sink)
+print v(out1) v(out2) v(in1) v(in2)
 
 * voltage injection
 ac dec 40 100 1g
-let tv1 = -v(out1)/v(top1)
-let tv2 = -v(out2)/v(top2)
+let tv1 = -v(in1)/v(gate1)
+let tv2 = -v(in2)/v(gate2)
 
 * current injection
 alter vinj1 acmag = 0

@@ -3,6 +3,7 @@ csa noise with ideal CR-RC-RC shapers
 * csa_noise.sp  equivalent noise charge at 5 us and 40 us peaking
 * =============================================================================
 .option gmin=1e-15 abstol=1e-16
+.include benches/lib/vgf_replica.inc
 .param tau_short = 2.5u
 .param tau_long  = 20u
 .param r_shaper  = 100
@@ -14,9 +15,9 @@ vdd     vdd   0  {vdd}
 iib1    ib1   0  1u
 iib2    ib2   0  1u
 vrep    rep   0  0.8
-xrep1   vgf1  vgf1 rep csa_unit
+xrep1   vgf1  rep  vgf_replica
 irep1   vgf1  0  1p
-xrep2   vgf2  vgf2 rep csa_unit
+xrep2   vgf2  rep  vgf_replica
 irep2   vgf2  0  1p
 
 * -----------------------------------------------------------------------------
@@ -37,8 +38,8 @@ cload1  out1  0  50f
 vpz1    pz1   0  0.45
 cload2  out2  0  50f
 vpz2    pz2   0  0.45
-x1      vdd 0 in1 out1 pz1 vgf1 ib1 csa
-x2      vdd 0 in2 out2 pz2 vgf2 ib2 csa
+x1      vdd 0 in1 in1 out1 pz1 vgf1 ib1 csa
+x2      vdd 0 in2 in2 out2 pz2 vgf2 ib2 csa
 
 * -----------------------------------------------------------------------------
 * Ideal CR-RC-RC shapers, unity gain, tau = tp/2

@@ -3,6 +3,7 @@ csa step response at 0.1 pA and 10 pA leakage
 * csa_step.sp  charge amplifier step, rest point and supply current
 * =============================================================================
 .option gmin=1e-15 abstol=1e-16
+.include benches/lib/vgf_replica.inc
 
 * -----------------------------------------------------------------------------
 * Supplies and bias lines
@@ -14,9 +15,9 @@ iib2    ib2   0  1u
 
 * vgf replicas: one Mf unit with its source at 0.80 V carrying 1 pA
 vrep    rep   0  0.8
-xrep1   vgf1  vgf1 rep csa_unit
+xrep1   vgf1  rep  vgf_replica
 irep1   vgf1  0  1p
-xrep2   vgf2  vgf2 rep csa_unit
+xrep2   vgf2  rep  vgf_replica
 irep2   vgf2  0  1p
 
 * -----------------------------------------------------------------------------
@@ -34,8 +35,8 @@ vpz1    pz1   0  0.45
 cload2  out2  0  50f
 vpz2    pz2   0  0.45
 
-x1      vdd1 0 in1 out1 pz1 vgf1 ib1 csa
-x2      vdd2 0 in2 out2 pz2 vgf2 ib2 csa
+x1      vdd1 0 in1 in1 out1 pz1 vgf1 ib1 csa
+x2      vdd2 0 in2 in2 out2 pz2 vgf2 ib2 csa
 
 .control
 tran 2n 20u

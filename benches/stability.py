@@ -29,7 +29,7 @@ class Loop:
 
 
 LOOPS = [
-    Loop("pm_csa_deg", "csa", "xamp", 4, settings=[(0, 0.1e-12), (0, 10e-12)]),
+    Loop("pm_csa_deg", "icepeak", "xcsa", 4, load_side=True, settings=[(0, 0.1e-12), (0, 10e-12)]),
     Loop("pm_gain_deg", "gain", "xfb", 2),
     Loop("pm_integrator1_deg", "shaper", "xa1", 5),
     Loop("pm_integrator2_deg", "shaper", "xa2", 5),
@@ -44,6 +44,8 @@ INSTANCE = {"csa": "xcsa", "gain": "xgain", "shaper": "xshaper", "pdh": "xpdh"}
 
 
 def hierarchy(spec, tag):
+    if spec.subckt == "icepeak":
+        return ["icepeak"], ["xdut"]
     if spec.parent:
         return (["icepeak", spec.parent[0], f"{spec.subckt}_{tag}"],
                 ["xdut", INSTANCE[spec.parent[0]], spec.parent[1]])
@@ -78,10 +80,13 @@ def margin(spec, pt_sel, leakage, netlist, folder, index, start):
     instead of stepping gmin again; a nodeset only guides the solution.
     """
     tag = "brk"
-    broken, forward, back = loop.break_netlist(netlist, spec.subckt, spec.instance, spec.port,
+    top_level = spec.subckt == "icepeak"
+    source = channel.TOP.read_text() if top_level else netlist
+    broken, forward, back = loop.break_netlist(source, spec.subckt, spec.instance, spec.port,
                                                tag=tag, load_side=spec.load_side, parent=spec.parent)
+    cells, top = (netlist, broken) if top_level else (broken, channel.TOP.read_text())
     subckts, instances = hierarchy(spec, tag)
-    text = broken + channel.TOP.read_text()
+    text = cells + top
     forward_vector = loop.vector_name(text, subckts, instances, forward)
     back_vector = loop.vector_name(text, subckts, instances, back)
     renamed, partner = (forward_vector, back_vector) if spec.load_side else (back_vector, forward_vector)
@@ -93,13 +98,15 @@ def margin(spec, pt_sel, leakage, netlist, folder, index, start):
     workdir = Path(folder) / name
     workdir.mkdir(parents=True, exist_ok=True)
     patched = workdir / f"{name}.spice"
-    patched.write_text(broken)
+    patched.write_text(cells)
+    top_file = workdir / f"{name}_top.spice"
+    top_file.write_text(top)
     path = ".".join(instances)
     body = "\n".join([
         channel.OPTIONS,
         f".param {tag}_v=0 {tag}_i=0",
         f".include {patched}",
-        f".include {channel.TOP}",
+        f".include {top_file}",
         benchlib.channel(pt_sel, 3, leakage, []),
         spice.nodesets(guess),
         ".control",

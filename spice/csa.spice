@@ -93,7 +93,7 @@ xpz60 pz vgf out csa_unit
 * -----------------------------------------------------------------------------
 * Amplifier: NMOS input folded cascode with its own bias
 * -----------------------------------------------------------------------------
-.subckt csa_amp vdd vss in out ib
+.subckt csa_amp vdd vss gate out ib
 
 * bias line termination and PMOS mirror
 xmref   ib   ib   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=3   l=4  ad=0.87 as=0.87 pd=6.58 ps=6.58       $ gm/ID 7, Vsg 0.69 V: ib line near 1.1 V
@@ -115,7 +115,7 @@ xmpn1   bn   ib   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4  ad=0.44 as=0.4
 xmpn2   cn   ib   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4  ad=0.44 as=0.44 pd=3.58 ps=3.58       $ 0.5 uA to the NMOS cascode bias
 
 * input device
-xmin    fold in   vss  vss sky130_fd_pr__nfet_01v8     w=10  l=1  ad=2.9  as=2.9  pd=20.6 ps=20.6 m=8   $ 8 uA, gm/ID 22, 80 um2 (Cgg 0.34 pF) for 1/f, in at 0.53 V
+xmin    fold gate vss  vss sky130_fd_pr__nfet_01v8     w=10  l=1  ad=2.9  as=2.9  pd=20.6 ps=20.6 m=8   $ 8 uA, gm/ID 22, 80 um2 (Cgg 0.34 pF) for 1/f, in at 0.53 V
 
 * PMOS cascode and its bias
 * Rp sets the fold node 0.35 V below vdd (Mpd and Mcp at equal current density).
@@ -138,7 +138,9 @@ xmsink  sink ng   vss  vss sky130_fd_pr__nfet_01v8     w=2   l=8  ad=0.58 as=0.5
 * -----------------------------------------------------------------------------
 * Charge amplifier
 * -----------------------------------------------------------------------------
-.subckt csa vdd vss in out pz vgf ib
-xamp vdd vss in out ib csa_amp
+* The input device's gate is a port of its own, joined to in one level up, so
+* that a loop bench can break the loop outside the drawn cell.
+.subckt csa vdd vss in gate out pz vgf ib
+xamp vdd vss gate out ib csa_amp
 xfb  in out out pz vgf csa_feedback
 .ends csa
