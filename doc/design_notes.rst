@@ -400,3 +400,21 @@ three or four. In ``.ci/run`` on a clean clone of commit 3e218ee, with
 nothing else running, the longest single runs were stability and noise at
 slow_cold (209 and 208 s), the spec rows took 742 s and the whole of CI
 14 min 10 s.
+
+25. Baseline holder tail off by its mirrors
+===========================================
+
+The holder's slew after a pt_sel change was 4.3, 6.8 and 15.1 mV/ms at
+slow_cold, tt and fast_hot (ptswitch, schematic), against the project's
+8 mV/ms, and its tail carried 0.16, 0.24 and 0.46 nA where 0.1 nA was meant.
+The tail is nb scaled down by a PMOS mirror of 1:25 and an NMOS mirror
+of 1:40, both with L 1 diodes. With the copies' drains near vdd and their
+diodes at a few hundred millivolts, drain-induced barrier lowering made them
+1:14 and 1:18 at tt and 1:9 at fast_hot (operating point of the channel,
+10 pA). Both mirrors now use L 4 units on both sides, 1:25 and 1:20, so the
+tail is 0.13 nA at tt, 0.095 at slow_cold and 0.19 at fast_hot. The slew is
+3.7 mV/ms at tt and 6.0 mV/ms at fast_hot (ptswitch; 6.02 at half the step),
+and the baseline error stays at most 0.012 mV (baseline, fast_hot). The fit
+of the recovery gives a settling time of 400 ms at tt and 270 ms at fast_hot
+after a change, which the firmware must wait. This is the second recorded
+attempt at baseline_slew (the first cut the tail to L 4, design note 15).

@@ -200,10 +200,12 @@ xt22 vdd  p22  s2   vcp shaper_turn
 * Tail about 0.1 nA into 40 pF: the slew stays under 8 mV/ms, so a 30000 e
 * pulse at 40 us moves the baseline by about 1 mV, and the corner lies near
 * 20 rad/s, far below 1/(100 tp).
+* tail 1/500 of nb by unit ratios at L 4: at L 1 the diodes' drain-induced
+* barrier lowering made the mirrors 1/14 and 1/18 instead of 1/25 and 1/40
 xbn1 bn1  nb   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbp1 bn1  bn1  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=25 mult=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbp2 bn2  bn1  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xbn2 bn2  bn2  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbp1 bn1  bn1  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=25 mult=25 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbp2 bn2  bn1  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbn2 bn2  bn2  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=20 mult=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xbn3 btl  bn2  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * input pair W.L 200 um2 each: offset under 0.4 mV rms; cascoded for a
 * gain near 1e4, so the baseline error stays well under 1 mV
