@@ -8,7 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "python"))
 
-from icepeak import bench, channel, noise, spice  # noqa: E402
+from icepeak import bench, channel, contributors, noise, spice  # noqa: E402
 
 ELECTRONS = 10000
 THRESHOLD_E = 570
@@ -26,7 +26,8 @@ def main():
         [lambda pt_sel=pt_sel, leakage=leakage: channel.gain_and_noise(
             pt_sel, code, leakage, ELECTRONS, temperature, folder) for _, pt_sel, leakage in CASES])
 
-    for (figure, pt_sel, leakage), (amplitude, sigma) in zip(CASES, results):
+    blocks = [contributors.group_shares(sigma, devices) for _, sigma, devices in results]
+    for (figure, pt_sel, leakage), (amplitude, sigma, _), shares in zip(CASES, results, blocks):
         gain = amplitude / ELECTRONS
         enc = noise.enc_electrons(sigma, gain)
         tau = channel.peaking_setting(pt_sel) / 2
@@ -36,6 +37,11 @@ def main():
         print(f"{stem}_noise_mv = {sigma * 1e3:.4f}")
         print(f"{stem}_false_per_s = {rate:.4g}")
         print(f"{figure} = {enc:.2f}")
+
+        # share of the output noise power and ENC by block
+        for group, electrons in contributors.group_enc(enc, shares).items():
+            print(f"{stem}_{group}_share = {shares[group]:.4g}")
+            print(f"{stem}_{group}_e = {electrons:.2f}")
 
 
 if __name__ == "__main__":

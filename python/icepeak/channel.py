@@ -7,7 +7,7 @@ import math
 import os
 from pathlib import Path
 
-from . import benchlib, search, spice, waves
+from . import benchlib, contributors, search, spice, waves
 
 # The event comes 4 us after clear falls (at 2 us); the pdh is ready about
 # 1.2 us after clear falls (hold bench), and the baseline is read 0.5 us
@@ -98,11 +98,13 @@ def find_trim(folder, target_us=5.0, leakage=1e-12, electrons=30000):
 
 
 def output_noise(pt_sel, code, leakage, temperature, folder, start=None):
-    """Integrated noise at shp_out in V rms, leakage shot noise included.
+    """(integrated noise at shp_out in V rms, {device: V^2}), leakage shot noise included.
 
     ngspice's current source is silent, so a resistor of 2kT/(q IL) behind
     a blocking capacitor adds 2 q IL at the input. start gives node voltages
     of the same circuit's operating point, which spares the gmin stepping.
+    The last argument of the noise line (pts_per_summary 1) makes ngspice
+    keep each device's integrated noise; it leaves the total unchanged.
     """
     kelvin = temperature + 273.15
     shot_ohms = 2 * 1.380649e-23 * kelvin / (benchlib.ELECTRON * leakage)
@@ -115,20 +117,20 @@ def output_noise(pt_sel, code, leakage, temperature, folder, start=None):
         "cshot   nshot   0   1",
         spice.nodesets(start) if start else "",
         ".control",
-        "noise v(xdut.shp_out) ileak dec 20 1 100meg",
+        "noise v(xdut.shp_out) ileak dec 20 1 100meg 1",
         "setplot noise2",
-        "print onoise_total",
+        "print all",
         ".endc",
     ])
     output = spice.run_deck(body, Path(folder) / name, name)
-    return spice.parse_figures(output, ["onoise_total"])["onoise_total"]
+    return contributors.device_noise(output)
 
 
 def gain_and_noise(pt_sel, code, leakage, electrons, temperature, folder):
-    """(shaper amplitude of one event in V, output noise in V rms) at one setting.
+    """(shaper amplitude of one event in V, output noise in V rms, {device: V^2}) at one setting.
 
     The transient comes first; its operating point starts the .noise run.
     """
     _, amplitude, output = _event(pt_sel, code, leakage, electrons, folder)
     start = spice.initial_solution(output)
-    return amplitude, output_noise(pt_sel, code, leakage, temperature, folder, start)
+    return (amplitude, *output_noise(pt_sel, code, leakage, temperature, folder, start))
