@@ -26,7 +26,9 @@ def main():
         [lambda pt_sel=pt_sel, leakage=leakage: channel.gain_and_noise(
             pt_sel, code, leakage, ELECTRONS, temperature, folder) for _, pt_sel, leakage in CASES])
 
-    blocks = [contributors.group_shares(sigma, devices) for _, sigma, devices in results]
+    _, netlist = spice.sign_off_inputs()
+    groups = contributors.drawn_csa_groups(netlist.read_text())
+    blocks = [contributors.group_shares(sigma, devices, groups) for _, sigma, devices in results]
     for (figure, pt_sel, leakage), (amplitude, sigma, _), shares in zip(CASES, results, blocks):
         gain = amplitude / ELECTRONS
         enc = noise.enc_electrons(sigma, gain)

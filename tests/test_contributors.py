@@ -2,6 +2,7 @@
 # test_contributors.py  device noise table and its groups
 # =============================================================================
 import math
+from pathlib import Path
 
 import pytest
 
@@ -190,3 +191,41 @@ def test_shares_against_a_wrong_total_fail():
     total, powers = contributors.device_noise(table())
     with pytest.raises(contributors.NoiseTableError):
         contributors.group_shares(total * math.sqrt(2.0), powers)
+
+
+# -----------------------------------------------------------------------------
+# Drawn charge amplifier
+# -----------------------------------------------------------------------------
+FLAT_CSA = (Path(__file__).parent / "cases" / "flat_csa.spice").read_text()
+
+
+def test_drawn_csa_finds_input_and_mf_by_their_nets():
+    groups = {key: prefixes for key, _, prefixes in contributors.drawn_csa_groups(FLAT_CSA)}
+    assert set(groups["input"]) - set(dict((k, p) for k, _, p in contributors.GROUPS)["input"]) \
+        == {"xdut.xcsa.x7", "xdut.xcsa.x8"}
+    assert {"xdut.xcsa.x3", "xdut.xcsa.x4", "xdut.xcsa.x5"} <= set(groups["mf_leakage"])
+    # Mpz's chain ends on pz, the dummy and the continued card are not Mf
+    for name in ("x0", "x1", "x2", "x6", "x12"):
+        assert f"xdut.xcsa.{name}" not in groups["mf_leakage"]
+    assert contributors.group_of("onoise_m.xdut.xcsa.x4.msky130_fd_pr__pfet_01v8",
+                                 contributors.drawn_csa_groups(FLAT_CSA)) == "mf_leakage"
+    assert contributors.group_of("onoise_m.xdut.xcsa.x1.msky130_fd_pr__pfet_01v8",
+                                 contributors.drawn_csa_groups(FLAT_CSA)) == "csa_rest"
+
+
+def test_schematic_csa_keeps_the_path_groups():
+    netlist = (".subckt csa vdd vss in gate out pz vgf ib\n"
+               "xamp vdd vss gate out ib csa_amp\n"
+               "xfb in out out pz vgf csa_feedback\n.ends csa\n")
+    assert contributors.drawn_csa_groups(netlist) is contributors.GROUPS
+
+
+def test_drawn_csa_refuses_a_netlist_without_its_devices():
+    with pytest.raises(contributors.NoiseTableError):
+        contributors.drawn_csa_groups("* nothing\n")
+    no_input = FLAT_CSA.replace("X7 fold gate", "X7 fold bias").replace("X8 vss gate", "X8 vss bias")
+    with pytest.raises(contributors.NoiseTableError):
+        contributors.drawn_csa_groups(no_input)
+    no_mf = FLAT_CSA.replace("X3 in vgf", "X3 pz vgf")
+    with pytest.raises(contributors.NoiseTableError):
+        contributors.drawn_csa_groups(no_mf)

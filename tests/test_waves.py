@@ -100,3 +100,42 @@ def test_recovery_slew_leaves_out_the_holdoff():
     slow = np.where(time > 1e-3, 0.05 * np.exp(-(time - 1e-3) / 10e-3), 0.0)
     result = waves.recovery(time, fast + slow, 1e-3, 1e-3, holdoff=0.5e-3)
     assert result.slew == pytest.approx(0.05 / 10e-3 * np.exp(-0.05), rel=0.05)
+
+
+def test_settle_time_of_a_known_exponential():
+    time = np.linspace(0, 1.0, 20001)
+    value = 0.5 + 0.1 * np.exp(-time / 0.02)
+    final, settle = waves.settle_time(time, value, 0.0, 1e-3)
+    assert abs(final - 0.5) < 1e-6
+    # 0.1 exp(-t/20 ms) = 1 mV at 20 ms ln 100 = 92.1 ms
+    assert abs(settle - 0.0921) < 1e-3
+
+
+def test_settle_time_counts_from_start_and_either_sign():
+    time = np.linspace(0, 1.0, 20001)
+    value = 0.5 - 0.1 * np.exp(-(time - 0.2).clip(0) / 0.02) * (time >= 0.2)
+    _, settle = waves.settle_time(time, value, 0.2, 1e-3)
+    assert abs(settle - 0.0921) < 1e-3
+
+
+def test_settle_time_refuses_an_unsettled_record():
+    time = np.linspace(0, 1.0, 1001)
+    with pytest.raises(waves.WaveError):
+        waves.settle_time(time, 0.1 * time, 0.0, 1e-3)
+    with pytest.raises(waves.WaveError):
+        waves.settle_time(time[:2], time[:2], 0.0, 1e-3)
+    with pytest.raises(waves.WaveError):
+        waves.settle_time(time, np.where(time > 0.5, np.nan, 0.0), 0.0, 1e-3)
+
+
+def test_last_low_finds_the_last_stretch():
+    time = np.linspace(0, 1.0, 1001)
+    logic = np.where((time < 0.1) | ((time > 0.3) & (time < 0.4)), 0.0, 1.8)
+    assert abs(waves.last_low(time, logic, 0.0, 0.9) - 0.4) < 2e-3
+    assert abs(waves.last_low(time, logic, 0.5, 0.9)) == 0.0
+
+
+def test_last_low_refuses_a_signal_low_at_the_end():
+    time = np.linspace(0, 1.0, 1001)
+    with pytest.raises(waves.WaveError):
+        waves.last_low(time, np.where(time > 0.9, 0.0, 1.8), 0.0, 0.9)

@@ -169,3 +169,70 @@ def group_shares(total, powers, groups=GROUPS):
 def group_enc(enc_electrons, shares):
     """{group: ENC in electrons} that the group alone would give; they add in quadrature."""
     return {key: enc_electrons * math.sqrt(share) for key, share in shares.items()}
+
+
+# -----------------------------------------------------------------------------
+# Drawn charge amplifier
+# -----------------------------------------------------------------------------
+def _subckt_cards(netlist, name):
+    cards, inside = [], False
+    for line in netlist.splitlines():
+        fields = line.split()
+        if not fields or line.startswith("*"):
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1] == name:
+            inside = True
+        elif inside and keyword == ".ends":
+            return cards
+        elif inside and keyword.startswith("+") and cards:
+            cards[-1] += fields[1:] if keyword == "+" else [keyword[1:]] + fields[1:]
+        elif inside:
+            cards.append(fields)
+    raise NoiseTableError(f"no subcircuit {name} in the netlist")
+
+
+def drawn_csa_groups(netlist, instance="xdut.xcsa", groups=GROUPS):
+    """GROUPS with the input device and Mf found by their nets in a flat csa.
+
+    A flat extraction keeps net names but renumbers devices, so the input
+    device is every MOS whose gate is on 'gate', and Mf every MOS gated by
+    vgf on the diffusion path from 'in' to 'out'. A csa built of its
+    schematic subcircuits is left to the path groups.
+    """
+    cards = _subckt_cards(netlist, "csa")
+    models = [next((field for field in card[1:] if "=" not in field and not _is_number(field)
+                    and ("sky130" in field or field.startswith("csa_"))), "") for card in cards]
+    if any(model.startswith("csa_") for model in models):
+        return groups
+    mos = []
+    for card, model in zip(cards, models):
+        if card[0][0].lower() == "x" and "fet" in model:
+            position = card.index(model)
+            if position != 5:
+                raise NoiseTableError(f"MOS {card[0]} has {position - 1} nodes, not 4")
+            mos.append((card[0].lower(),) + tuple(card[1:4]))
+    inputs = [name for name, _, gate, _ in mos if gate == "gate"]
+    reached, mf = {"in"}, set()
+    while True:
+        step = {name for name, drain, gate, source in mos if gate == "vgf" and name not in mf
+                and (drain in reached or source in reached)}
+        if not step:
+            break
+        mf |= step
+        for name, drain, _, source in mos:
+            if name in step:
+                reached |= {drain, source} - {"out"}
+    if not inputs or not mf:
+        raise NoiseTableError("flat csa without an input device on gate or Mf from in")
+    extra = {"input": inputs, "mf_leakage": sorted(mf)}
+    return [(key, text, prefixes + [f"{instance}.{name}" for name in extra.get(key, [])])
+            for key, text, prefixes in groups]
+
+
+def _is_number(field):
+    try:
+        float(field)
+    except ValueError:
+        return False
+    return True

@@ -129,3 +129,45 @@ def recovery(time, error, start, band, holdoff=0.0):
         raise WaveError("the error does not decay: no settling time")
     tau = float((b - a) / np.log(ea / eb))
     return Recovery(step, slew, tau, float(b - start + tau * np.log(eb / band)))
+
+
+def settle_time(time, value, start, band, tail=0.05):
+    """Final value and the time from start to the last point outside it +- band.
+
+    The final value is the mean of the last tail of the record, which must
+    stay within band / 5 of it, or the record ends before settling. A value
+    that never leaves the band after start gives 0.
+    """
+    time, value = _check(time, value)
+    if not band > 0 or not 0 < tail < 1:
+        raise WaveError("band must be positive and tail a fraction")
+    if not time[0] <= start < time[-1]:
+        raise WaveError(f"start {start} is outside the waveform")
+    last = time >= time[-1] - tail * (time[-1] - start)
+    if last.sum() < 2:
+        raise WaveError("too few points in the last part of the record")
+    final = float(np.mean(value[last]))
+    if np.max(np.abs(value[last] - final)) > band / 5:
+        raise WaveError("the record ends before the value settles")
+    outside = np.nonzero((time >= start) & (np.abs(value - final) > band))[0]
+    if outside.size == 0:
+        return final, 0.0
+    index = outside[-1]
+    return final, float(time[index + 1] - start)
+
+
+def last_low(time, logic, start, threshold):
+    """Time from start to the end of the last low stretch of a logic signal.
+
+    The signal must be high at the end of the record; a signal high all the
+    time after start gives 0.
+    """
+    time, logic = _check(time, logic)
+    if not time[0] <= start < time[-1]:
+        raise WaveError(f"start {start} is outside the waveform")
+    if logic[-1] <= threshold:
+        raise WaveError("the signal is low at the end of the record")
+    low = np.nonzero((time >= start) & (logic <= threshold))[0]
+    if low.size == 0:
+        return 0.0
+    return float(time[low[-1] + 1] - start)
