@@ -6,14 +6,20 @@
 * Feedback unit, one Mf (W 2 um, L 60 um)
 * -----------------------------------------------------------------------------
 * The kit bins pfet_01v8 only up to L = 20.2 um, so the 60 um channel is three
-* series segments under one gate. The drain segment is drawn as two 1 um fingers
-* around one shared minimum drain: its only STI edges are the two 0.29 um ends
-* (pd 2.58 = 2 um of gate edge + 0.58 um), which keeps the drain junction
-* current near 40 fA at 70 C instead of 170 fA for a single finger.
+* series segments under one gate. The unit is drawn as one diffusion strip,
+* s-G3-n2-G2-n1-G1-d-G1-n1-G2-n2-G3-s: two W 1 legs that share one minimum
+* drain (0.29 um long). That drain's only STI edges are its two 0.29 um ends
+* (pd 2.58 = 2 um of gate edge + 0.58 um over the two legs), which keeps the
+* drain junction current near 40 fA at 70 C instead of 170 fA for a single
+* finger. Each leg's share of a shared diffusion is half its area and
+* perimeter; the sources at the strip ends are its own.
 .subckt csa_unit d g s
-xseg1 d  g n1 s sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.29
-xseg2 n1 g n2 s sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.29 as=0.29 pd=2.29 ps=2.29
-xseg3 n2 g s  s sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.29 as=0.58 pd=2.29 ps=4.58
+xa1 d   g na1 s sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xa2 na1 g na2 s sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xa3 na2 g s   s sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.145 as=0.29  pd=1.29 ps=2.58
+xb1 d   g nb1 s sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xb2 nb1 g nb2 s sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.145 as=0.145 pd=1.29 ps=1.29
+xb3 nb2 g s   s sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.145 as=0.29  pd=1.29 ps=2.58
 .ends csa_unit
 
 * -----------------------------------------------------------------------------
