@@ -83,6 +83,7 @@ class Drawing:
         self.cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
 
     def square(self, layer, x, y, size):
+        x, y = snap(x), snap(y)
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
 
     def label(self, layer, text, x, y):
@@ -257,12 +258,17 @@ def tap_strip(d, x0, x1, y, ntype, rail=True):
         d.box(MET1, x0, y - 0.3, x1, y + 0.3)
 
 
-def mim(d, x, y, side):
-    """MIM with its capm corner at (x, y): met3 bottom plate, via3 array, met4 top plate."""
+def mim(d, x, y, side, contact=None):
+    """MIM with its capm corner at (x, y): met3 bottom plate, via3 and met4 on the top plate.
+
+    A contact (x0, y0, x1, y1) keeps the met4 to that patch: Magic counts met4 over
+    the capm as coupling to the bottom plate, on top of the device itself.
+    """
     d.box(CAPM, x, y, x + side, y + side)
     d.box(MET3, x - 0.14, y - 0.14, x + side + 0.14, y + side + 0.14)
-    d.cuts(VIA3, x + 0.3, y + 0.3, x + side - 0.3, y + side - 0.3, 0.2, 0.2 if side < 10 else 0.8)
-    d.box(MET4, x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195)
+    x0, y0, x1, y1 = contact or (x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195)
+    d.cuts(VIA3, x0 + 0.1, y0 + 0.1, x1 - 0.1, y1 - 0.1, 0.2, 0.2 if side < 10 else 0.8)
+    d.box(MET4, x0, y0, x1, y1)
 
 
 def resistor_segment(d, x, y):
@@ -588,22 +594,29 @@ def build():
     d.stack(array["bus"], out_y, 1, 3)
     channel.reach("out", array["bus"])
     cf_x, cf_y = array_x - 12.0, mf_row + 0.5 - CF_SIDE / 2
-    mim(d, cf_x, cf_y, CF_SIDE)
+    in_y = mf_row + 0.5
+    mim(d, cf_x, cf_y, CF_SIDE, (cf_x + CF_SIDE - 1.0, in_y - 0.3, cf_x + CF_SIDE - 0.2, in_y + 0.3))
     d.wire(MET3, cf_x + 1.0, out_y, cf_x + 1.0, cf_y, 0.8)
     channel.draw()
     d.label(MET3, "out", array["bus"], out_y)
     d.label(MET3, "ib", channel.span["ib"][0], channel.y["ib"])
 
-    # in: Mf drain up to met3, over a vss shield, then met4 onto the MIM
-    in_y = mf_row + 0.5
+    # in: Mf drain up to met3, then met4 onto the MIM
     in_end = cf_x + CF_SIDE + 1.7
     d.stack(centre, in_y, 0, 3)
     d.wire(MET3, in_end, in_y, centre, in_y, 0.4)
     d.stack(in_end, in_y, 3, 4)
-    d.wire(MET4, cf_x + CF_SIDE / 2, in_y, in_end, in_y, 0.4)
+    d.wire(MET4, cf_x + CF_SIDE - 0.6, in_y, in_end, in_y, 0.4)
     d.label(MET3, "in", in_end + 1.0, in_y)
+
+    # in shield: met2 below and met3 guards either side, all on vss. Without the
+    # guards the fringe of the 60 um run reaches the vgf poly past the shield's
+    # edges (4.6 fF in Magic's extraction); with them it is under 0.1 fF.
     shield = in_end - 1.5
     d.box(MET2, shield, in_y - 1.5, centre - 0.5, in_y + 1.5)
+    for side in (-1, 1):
+        d.box(MET3, in_end + 0.5, in_y + side * 0.6, centre - 0.7, in_y + side * 1.4)
+        d.cuts(VIA2, in_end + 0.6, in_y + side * 1.0 - 0.1, centre - 0.8, in_y + side * 1.0 + 0.1, 0.2, 2.0)
     d.wire(MET2, shield + 0.3, in_y, shield + 0.3, vss_y, 0.6)
     d.box(MET1, 78.0, vss_y - 0.3, shield + 0.6, vss_y + 0.3)
     d.cuts(VIA1, shield + 0.1, vss_y - 0.2, shield + 0.5, vss_y + 0.2, 0.15, 0.17)
