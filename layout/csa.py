@@ -129,7 +129,7 @@ class Drawing:
 # -----------------------------------------------------------------------------
 
 class Row:
-    """Fingers side by side: nets of the diffusions, one net a gate, bar above or below."""
+    """MOS fingers in one diffusion; each run of gates on one net shares a contacted poly bar."""
 
     def __init__(self, drawing, x, y, width, length, nets, gates, pmos, lvt=False, bar="top"):
         self.drawing, self.nets, self.gates = drawing, nets, gates
@@ -231,8 +231,7 @@ class Channel:
         d.stack(x, y, low, 2)
         d.wire(MET2, x, y, x, ty, WIRE2)
         d.stack(x, ty, 2, 3)
-        left, right = self.span.get(net, (x, x))
-        self.span[net] = (min(left, x), max(right, x))
+        self.reach(net, x)
 
     def reach(self, net, x):
         left, right = self.span.get(net, (x, x))
@@ -454,8 +453,7 @@ def amplifier(d):
 
     # input device; its end fingers are dummies with gates on the vss ends
     xmin = n["xmin"]
-    for end, gate in ((0, 0), (10, 9)):
-        cx, gx = xmin.sd[end], xmin.gate_centres("dummy")[gate > 0]
+    for cx, gx in zip((xmin.sd[0], xmin.sd[-1]), xmin.gate_centres("dummy")):
         d.box(LI, cx - 0.085, xmin.contact_high, cx + 0.085, xmin.bar_y)
         d.box(LI, min(cx, gx) - 0.085, xmin.bar_y - 0.085, max(cx, gx) + 0.085, xmin.bar_y + 0.085)
     drop("fold", xmin.sd[4], xmin.strap("fold", 0))
@@ -486,10 +484,10 @@ def amplifier(d):
     drop("ib", row.gate_centres("ib")[0], row.bar_y, 0)
     row = p["xmpn1"]
     drop("bn", row.sd[1], row.strap("bn", 0))
-    drop("ib", row.gate_centres("ib")[0] - 0.6, row.bar_y, 0)
+    drop("ib", row.gate_centres("ib")[0], row.bar_y, 0)
     row = p["xmpn2"]
     drop("cn", row.sd[1], row.strap("cn", 0))
-    drop("ib", row.gate_centres("ib")[0] - 0.6, row.bar_y, 0)
+    drop("ib", row.gate_centres("ib")[0], row.bar_y, 0)
     row = p["xmpd"]
     row.tie(1)
     drop("cp", row.sd[1], row.strap("cp", 0))
@@ -526,7 +524,9 @@ def amplifier(d):
     xccp = Row(d, 1.0, block + 1.0, 20, 20, ["vss", "vss"], ["cp"], False, False, "bottom")
     tap_strip(d, 0.0, 77.0, top_vss, False)
     xccp.to_rail("vss", top_vss)
-    drop("cp", 6.2, xccp.bar_y, 0)
+    drop("cp", p["xmpn1"].x - 0.4, xccp.bar_y, 0)
+
+    # substrate ties around the MOS capacitor
     tap_strip(d, 0.0, 22.24, vdd_y + 1.1, False)
     d.square(VIA1, 0.25, vdd_y + 1.1, 0.15)
     for x in (0.3, 21.9):
@@ -535,6 +535,7 @@ def amplifier(d):
         d.cuts(LICON, x, vdd_y + 1.6, x + 0.34, top_vss - 0.5, CONTACT, 0.5)
         d.box(LI, x, vdd_y + 1.1, x + 0.34, top_vss)
 
+    # Rp and Rn as 25 um segments in series, joined at alternate ends
     res_x, count_p, count_n = 24.0, 28, 24
     for k in range(count_p + count_n):
         resistor_segment(d, res_x + k * RES_STEP, res_low)
