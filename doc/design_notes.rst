@@ -10,10 +10,12 @@ stated.
 =====================================
 
 The kit's pfet_01v8 is binned up to L = 20.2 um, and ngspice refuses a
-longer device ("could not find a valid modelname"). The Mf unit is three
-W 2 um, L 20 um segments in series under one gate, with the n-well at the
-source (``csa_unit``). The vgf replica in the bias block is built of the
-same unit.
+longer device ("could not find a valid modelname"). The Mf unit is two
+W 1 um legs that share one drain, each three L 20 um segments in series
+under one gate, with the n-well at the source (``csa_unit``). The layout
+draws a unit as one diffusion strip, and the netlist names the same six
+devices, since LVS merges parallel devices but not series ones. The vgf
+replica in the bias block has the same channel, W 2 um and L 60 um.
 
 2. False operating points at picoampere nodes
 =============================================
@@ -402,7 +404,7 @@ slow_cold (209 and 208 s), the spec rows took 742 s and the whole of CI
 14 min 10 s.
 
 25. Baseline holder tail off by its mirrors
-===========================================
+====================================
 
 The holder's slew after a pt_sel change was 4.3, 6.8 and 15.1 mV/ms at
 slow_cold, tt and fast_hot (ptswitch, schematic), against the project's
@@ -418,3 +420,24 @@ and the baseline error stays at most 0.012 mV (baseline, fast_hot). The fit
 of the recovery gives a settling time of 400 ms at tt and 270 ms at fast_hot
 after a change, which the firmware must wait. This is the second recorded
 attempt at baseline_slew (the first cut the tail to L 4, design note 15).
+=======
+26. Input coupling in the drawn charge amplifier
+================================================
+
+Every femtofarad from in to out or vgf adds to Cf. In the first layout the
+60 um met3 run of in, from the Mf drain at the array's centre to Cf, lay
+over a 3 um met2 shield on vss, and the extraction (``signoff extract``)
+still gave 4.8 fF from in to vgf: the run's fringe reached the vgf poly
+past the shield's edges. The met4 top plate over Cf added 2.2 fF from in to
+out, which Magic counts beside the capacitor itself. Two met3 guards on vss
+now run either side of in, and Cf's top plate has a 0.8 by 0.6 um met4
+contact. The extracted coupling is 0.30 fF to out and 0.22 fF to vgf, most
+of the latter at the Mf drain's via stack.
+
+27. Latch-up distance in the feedback array
+===========================================
+
+Magic's full rules want every p diffusion within 15 um of an n tap (LU.3).
+The 122 um unit strips had taps only at their ends. The array is now three
+banks of 20, 21 and 20 rows with n-tap rows between them, each bank between
+vgf bars of its own, and Mf in the middle of the centre bank.

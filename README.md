@@ -107,6 +107,12 @@ The shaper output of the channel for 30000 e at both settings is shown below
 
 ![shaper pulses](doc/shaper_pulses.png)
 
+`make layout` draws the charge amplifier into `build/gds/csa.gds`, and
+`signoff/csa.toml` checks it (drc, lvs and pex, and the loop's phase margin on
+the extracted netlist). The picture below is made by `tools/plot_layout.py`.
+
+![csa layout](doc/csa_layout.png)
+
 The block benches used while designing (`benches/bias_dc.sp`, `csa_*.sp`,
 `gain_*.sp`, `shaper_pulse.sp`, `pdh_*.sp`) run at tt with `make blocks`;
 they are not part of the sign-off.
@@ -141,6 +147,7 @@ failed stands on the pending list, `signoff/pending`, each row with its reason.
 | benches | ngspice decks and Python command benches, with `lib/mcu.inc` (microcontroller and ADC bench models) |
 | python/icepeak | measurement package: waveforms, readout, noise, trim search, loop gain |
 | tests | tests of the measurement package, `faults/` planted faults |
-| tools | `gmid.py`, the gm/ID table generator |
+| layout | `csa.py`, the gdstk script of the drawn charge amplifier |
+| tools | `gmid.py`, the gm/ID table generator; `plot_layout.py`, the layout picture |
 | doc | design notes, design review, gm/ID tables (`doc/gmid`, generated) |
 | signoff | configuration, locked limits, pending list |
