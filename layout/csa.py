@@ -426,10 +426,8 @@ def amplifier(d):
         "xmnd":   Row(d, 42.0, n_low, 2, 1, ["nr", "cn"], ["cn"], False),
         "xmbn":   Row(d, 44.6, n_low, 2, 8, ["vss", "bn"], ["bn"], False),
         "xmnp":   Row(d, 54.2, n_low, 2, 8, ["vss", "cp"], ["bn"], False),
-        "xmin":   Row(d, 64.0, n_low, 10, 1, ["vss", "vss"] + ["fold", "vss"] * 4 + ["vss"],
-                      ["dummy"] + ["gate"] * 8 + ["dummy"], False),
     }
-    tap_strip(d, 0.5, 78.0, vss_y, False)
+    tap_strip(d, 0.5, 63.5, vss_y, False)
     for row in n.values():
         row.to_rail("vss", vss_y)
 
@@ -450,16 +448,6 @@ def amplifier(d):
     row = n["xmnp"]
     drop("cp", row.sd[1], row.strap("cp", 0))
     drop("bn", row.gate_centres("bn")[0], row.bar_y, 0)
-
-    # input device; its end fingers are dummies with gates on the vss ends
-    xmin = n["xmin"]
-    for cx, gx in zip((xmin.sd[0], xmin.sd[-1]), xmin.gate_centres("dummy")):
-        d.box(LI, cx - 0.085, xmin.contact_high, cx + 0.085, xmin.bar_y)
-        d.box(LI, min(cx, gx) - 0.085, xmin.bar_y - 0.085, max(cx, gx) + 0.085, xmin.bar_y + 0.085)
-    drop("fold", xmin.sd[4], xmin.strap("fold", 0))
-    gate_x = xmin.gate_centres("gate")[3]
-    d.stack(gate_x, xmin.bar_y, 0, 1)
-    d.label(MET1, "gate", gate_x, xmin.bar_y)
 
     # p row, diffusion tops under the vdd rail
     def p_row(x, width, length, nets, gates):
@@ -579,6 +567,25 @@ def amplifier(d):
     return channel, vss_y
 
 
+def input_device(d, channel, x, y, vss_x):
+    """Eight W 10 L 1 fingers between two dummies, on a tap strip of their own."""
+    row = Row(d, x, y, 10, 1, ["vss", "vss"] + ["fold", "vss"] * 4 + ["vss"], ["dummy"] + ["gate"] * 8 + ["dummy"], False)
+    tap_y = y - 0.83
+    tap_strip(d, x - 0.5, vss_x + 0.3, tap_y, False)
+    d.square(VIA1, vss_x, tap_y, 0.15)
+    row.to_rail("vss", tap_y)
+
+    # dummy gates to the end diffusions
+    for cx, gx in zip((row.sd[0], row.sd[-1]), row.gate_centres("dummy")):
+        d.box(LI, cx - 0.085, row.contact_high, cx + 0.085, row.bar_y)
+        d.box(LI, min(cx, gx) - 0.085, row.bar_y - 0.085, max(cx, gx) + 0.085, row.bar_y + 0.085)
+
+    channel.drop("fold", row.sd[4], row.strap("fold", 0))
+    gate_x = row.gate_centres("gate")[3]
+    d.stack(gate_x, row.bar_y, 0, 1)
+    d.label(MET1, "gate", gate_x, row.bar_y)
+
+
 # -----------------------------------------------------------------------------
 # Top cell
 # -----------------------------------------------------------------------------
@@ -588,18 +595,29 @@ def build():
     array_x = 100.0
     channel, vss_y = amplifier(d)
     array = feedback_array(d, array_x, -0.6)
-    centre, mf_row = array["centre"], array["mf_row"]
+    centre, in_y = array["centre"], array["mf_row"] + 0.5
+    vss_x = array_x - 3.0
+    cf_x, cf_y = array_x - 12.0, in_y - CF_SIDE / 2
 
-    # out: track on to the array's source bus and up to the feedback MIM
-    out_y = channel.y["out"]
-    d.stack(array["bus"], out_y, 1, 3)
-    channel.reach("out", array["bus"])
-    cf_x, cf_y = array_x - 12.0, mf_row + 0.5 - CF_SIDE / 2
-    in_y = mf_row + 0.5
-    mim(d, cf_x, cf_y, CF_SIDE, (cf_x + CF_SIDE - 1.0, in_y - 0.3, cf_x + CF_SIDE - 0.2, in_y + 0.3))
-    d.wire(MET3, cf_x + 1.0, out_y, cf_x + 1.0, cf_y, 0.8)
+    # input device under Cf, its gate bar towards it
+    input_device(d, channel, cf_x - 6.0, cf_y - 14.3, vss_x)
+
+    # out: the track turns down short of the input device and runs to the
+    # array's source bus well below its gates; Cf's bottom plate goes over the top
+    out_y, low_y, turn = channel.y["out"], channel.y["sink"] - 2.5, vss_x - 16.0
+    channel.reach("out", turn)
     channel.draw()
-    d.label(MET3, "out", array["bus"], out_y)
+    d.stack(turn, out_y, 2, 3)
+    d.wire(MET2, turn, out_y, turn, low_y, WIRE2)
+    d.stack(turn, low_y, 2, 3)
+    d.wire(MET3, turn, low_y, array["bus"], low_y, TRACK)
+    d.stack(array["bus"], low_y, 1, 3)
+    mim(d, cf_x, cf_y, CF_SIDE, (cf_x + CF_SIDE - 1.0, in_y - 0.3, cf_x + CF_SIDE - 0.2, in_y + 0.3))
+    strap_y = cf_y + CF_SIDE + 1.6
+    d.box(MET3, cf_x + 0.5, cf_y + CF_SIDE, cf_x + 1.3, strap_y)
+    d.wire(MET3, cf_x + 0.9, strap_y, array["bus"], strap_y, 0.4)
+    d.stack(array["bus"], strap_y, 1, 3)
+    d.label(MET3, "out", array["bus"], low_y)
     d.label(MET3, "ib", channel.span["ib"][0], channel.y["ib"])
 
     # in: Mf drain up to met3, then met4 onto the MIM
@@ -613,14 +631,13 @@ def build():
     # in shield: met2 below and met3 guards either side, all on vss. Without the
     # guards the fringe of the 60 um run reaches the vgf poly past the shield's
     # edges (4.6 fF in Magic's extraction); with them it is under 0.1 fF.
-    shield = in_end - 1.5
-    d.box(MET2, shield, in_y - 1.5, centre - 0.5, in_y + 1.5)
+    d.box(MET2, in_end - 1.5, in_y - 1.5, centre - 0.5, in_y + 1.5)
     for side in (-1, 1):
         d.box(MET3, in_end + 0.5, in_y + side * 0.6, centre - 0.7, in_y + side * 1.4)
         d.cuts(VIA2, in_end + 0.6, in_y + side * 1.0 - 0.1, centre - 0.8, in_y + side * 1.0 + 0.1, 0.2, 2.0)
-    d.wire(MET2, shield + 0.3, in_y, shield + 0.3, vss_y, 0.6)
-    d.box(MET1, 78.0, vss_y - 0.3, shield + 0.6, vss_y + 0.3)
-    d.cuts(VIA1, shield + 0.1, vss_y - 0.2, shield + 0.5, vss_y + 0.2, 0.15, 0.17)
+    d.wire(MET2, vss_x, in_y, vss_x, vss_y, 0.6)
+    d.box(MET1, 63.5, vss_y - 0.3, vss_x + 0.3, vss_y + 0.3)
+    d.square(VIA1, vss_x, vss_y, 0.15)
     return d, array
 
 
