@@ -431,8 +431,10 @@ still gave 4.8 fF from in to vgf: the run's fringe reached the vgf poly
 past the shield's edges. The met4 top plate over Cf added 2.2 fF from in to
 out, which Magic counts beside the capacitor itself. Two met3 guards on vss
 now run either side of in, and Cf's top plate has a 0.8 by 0.6 um met4
-contact. The extracted coupling is 0.30 fF to out and 0.22 fF to vgf, most
-of the latter at the Mf drain's via stack.
+contact. The extracted coupling is 0.32 fF to out and 0.22 fF to vgf, most
+of the latter at the Mf drain's via stack. The input gate, which joins in
+one level up, sits under Cf; the out track first passed under its fingers
+(0.3 fF from gate to out) and now turns down before it, leaving 0.1 fF.
 
 27. Latch-up distance in the feedback array
 ===========================================
