@@ -299,10 +299,11 @@ def feedback_array(d, ax, ay):
         for k in range(count):
             d.square(LICON, x, y + 0.5 + (k - (count - 1) / 2) * 0.34, CONTACT)
 
-    def bar(low, net_li=True):
+    def bar(low, split=True):
+        """Poly bar across the columns; a split li stays clear of the pz line."""
         middle = low + BAR / 2
         d.box(POLY, poly_left, low, poly_right, low + BAR)
-        if net_li:
+        if split:
             spans = ((gates[0] + 0.3, gaps[2] - 0.4), (gaps[2] + SD + 0.4, gates[-1] + UNIT_GATE - 0.3))
         else:
             spans = ((gates[0] + 0.3, gates[-1] + UNIT_GATE - 0.3),)
@@ -365,7 +366,7 @@ def feedback_array(d, ax, ay):
         for x in [SD / 2, length - SD / 2] + [g + SD / 2 for g in gaps]:
             contacts(ax + x, y, 1)
         d.box(LI, ax - 0.6, y + 0.415, right + 0.6, y + 0.585)
-        middle = bar(bar_low, net_li=False)
+        middle = bar(bar_low, split=False)
         d.box(LI, ax - 0.6, middle - 0.085, right + 0.6, middle + 0.085)
         for g in gates:
             d.box(POLY, ax + g, min(bar_low, y - GATE_END), ax + g + UNIT_GATE, max(bar_low + BAR, y + 1.0 + GATE_END))
