@@ -404,7 +404,7 @@ slow_cold (209 and 208 s), the spec rows took 742 s and the whole of CI
 14 min 10 s.
 
 25. Baseline holder tail off by its mirrors
-====================================
+===========================================
 
 The holder's slew after a pt_sel change was 4.3, 6.8 and 15.1 mV/ms at
 slow_cold, tt and fast_hot (ptswitch, schematic), against the project's
@@ -420,7 +420,7 @@ and the baseline error stays at most 0.012 mV (baseline, fast_hot). The fit
 of the recovery gives a settling time of 400 ms at tt and 270 ms at fast_hot
 after a change, which the firmware must wait. This is the second recorded
 attempt at baseline_slew (the first cut the tail to L 4, design note 15).
-=======
+
 26. Input coupling in the drawn charge amplifier
 ================================================
 
@@ -434,7 +434,7 @@ now run either side of in, and Cf's top plate has a 0.8 by 0.6 um met4
 contact. The extracted coupling is 0.32 fF to out and 0.22 fF to vgf, most
 of the latter at the Mf drain's via stack. The input gate, which joins in
 one level up, sits under Cf; the out track first passed under its fingers
-(0.3 fF from gate to out) and now turns down before it, leaving 0.1 fF.
+(0.2 fF from gate to out) and now turns down before it, leaving 0.1 fF.
 
 27. Latch-up distance in the feedback array
 ===========================================
