@@ -9,7 +9,7 @@ TYPICAL := chain peaking noise
 .PHONY: all tools check test signoff pending blocks crossings ready layout gmid clean
 
 # channel at the typical corner, the benches side by side
-all: tools
+all: tools layout
 	@pids=""; \
 	for bench in $(TYPICAL); do \
 		rm -f build/typical_$$bench.failed; \
@@ -42,14 +42,16 @@ tools:
 		test -f $$file || { echo "missing input file: $$file"; exit 1; }; \
 	done
 
-check: test signoff pending
+check: test layout signoff pending
 
 test: tools
 	$(PYTHON) -m pytest -q tests
 
-# Eight benches at once on eight cores, one ngspice run each: a command
-# bench starts its runs one after another here (ICEPEAK_WORKERS=1).
-signoff: tools
+# The drawn csa first, then the channel with its extraction. Eight benches
+# at once on eight cores, one ngspice run each: a command bench starts its
+# runs one after another here (ICEPEAK_WORKERS=1).
+signoff: tools layout
+	signoff run signoff/csa.toml
 	ICEPEAK_WORKERS=1 signoff run -j 8 $(CONFIG)
 
 pending:
