@@ -58,7 +58,7 @@ pending:
 	@echo "signoff/pending:"
 	@cat signoff/pending
 
-# block benches at tt, from a configuration written here
+# block benches at tt on the schematics, from a configuration written here
 BLOCKS := bias_dc csa_step csa_loop csa_noise gain_step gain_loop shaper_pulse \
           pdh_hold pdh_track_loop pdh_buffer_loop pdh_droop pdh_dc
 blocks: tools
@@ -71,28 +71,26 @@ blocks: tools
 # Crossings of process, supply, temperature and passives, outside CI: each
 # block's shortest bench and the channel's chain and peaking benches.
 CROSSING_BENCHES := bias_dc csa_step gain_step shaper_pulse pdh_hold chain peaking
-crossings: tools
-	@printf 'include = "signoff/icepeak.limits.toml"\n[library]\ncells = ["bias", "csa", "gain", "shaper", "pdh"]\nschematic = "spice/{cell}.spice"\n[spice]\noptions = "gmin=1e-15 abstol=1e-16"\n' > build/crossings.toml
+crossings: tools layout
+	@printf 'include = "$(CONFIG)"\n' > build/crossings.toml
 	@printf '[[corner]]\nname = "ss_1v71_0c"\nprocess = "ss"\nvdd = 1.71\ntemp = 0\n' >> build/crossings.toml
 	@printf '[[corner]]\nname = "ff_1v71_70c"\nprocess = "ff"\nvdd = 1.71\ntemp = 70\n' >> build/crossings.toml
 	@printf '[[corner]]\nname = "ss_rc_low"\nprocess = "ss"\nvdd = 1.8\ntemp = 27\nres = "low"\ncap = "low"\n' >> build/crossings.toml
 	@printf '[[corner]]\nname = "ff_rc_high"\nprocess = "ff"\nvdd = 1.8\ntemp = 27\nres = "high"\ncap = "high"\n' >> build/crossings.toml
 	@for bench in bias_dc csa_step gain_step shaper_pulse pdh_hold; do printf '[[bench]]\nname = "%s"\ndeck = "benches/%s.sp"\n' $$bench $$bench >> build/crossings.toml; done
-	@printf '[[bench]]\nname = "chain"\ndeck = "benches/chain.sp"\npost = "python3 benches/chain_post.py"\n' >> build/crossings.toml
-	@printf '[[bench]]\nname = "peaking"\ncommand = "python3 benches/peaking.py"\ncell = ["bias", "csa", "gain", "shaper", "pdh"]\n' >> build/crossings.toml
 	ICEPEAK_WORKERS=1 signoff sim build/crossings.toml $(CROSSING_BENCHES) -j 4 --samples 0 \
 		--corner ss_1v71_0c,ff_1v71_70c,ss_rc_low,ff_rc_high --out build/crossings 2>&1 | tee build/crossings.log
 
 # Ready times from a dead supply (0.1 pA and 10 pA, 40 us) and after a live
 # pt_sel change either way (10 pA), outside CI: runs of about a second.
 READY_CORNERS ?= tt,slow_cold,fast_hot
-ready: tools
-	@printf 'include = "signoff/icepeak.limits.toml"\n[library]\ncells = ["bias", "csa", "gain", "shaper", "pdh"]\nschematic = "spice/{cell}.spice"\n[spice]\noptions = "gmin=1e-15 abstol=1e-16"\n' > build/ready.toml
+ready: tools layout
+	@printf 'include = "$(CONFIG)"\n' > build/ready.toml
 	@printf '[[bench]]\nname = "ready_power"\ndeck = "benches/ready_power.sp"\npost = "python3 benches/ready_post.py ready_power 0"\n' >> build/ready.toml
 	@printf '[[bench]]\nname = "ready_ptsel"\ndeck = "benches/ready_ptsel.sp"\npost = "python3 benches/ready_post.py ready_ptsel 1e-3"\n' >> build/ready.toml
-	signoff sim build/ready.toml ready_power --at il=1e-13,1e-11 -j 4 --samples 0 \
+	signoff sim build/ready.toml ready_power --at il=1e-13,1e-11 -j 3 --samples 0 \
 		--corner $(READY_CORNERS) --out build/ready/power 2>&1 | tee build/ready_power.log
-	signoff sim build/ready.toml ready_ptsel --at pt=0,1 -j 4 --samples 0 \
+	signoff sim build/ready.toml ready_ptsel --at pt=0,1 -j 3 --samples 0 \
 		--corner $(READY_CORNERS) --out build/ready/ptsel 2>&1 | tee build/ready_ptsel.log
 
 # drawn charge amplifier, generated (never committed)
