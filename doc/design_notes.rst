@@ -443,3 +443,32 @@ Magic's full rules want every p diffusion within 15 um of an n tap (LU.3).
 The 122 um unit strips had taps only at their ends. The array is now three
 banks of 20, 21 and 20 rows with n-tap rows between them, each bank between
 vgf bars of its own, and Mf in the middle of the centre bank.
+
+28. Bias resistors of the drawn csa above their schematic value
+===============================================================
+
+Magic extracts a drawn 0.35 um high-resistance poly resistor as the kit's
+res_high_po_0p35, which models 1111 Ohm/um at tt against 981 Ohm/um for the
+generic res_high_po at w 0.35 that the schematics use (one 100 um resistor of
+each, operating point at tt). With the segment ends, the drawn Rp and Rn of
+the charge amplifier are 795 and 682 kOhm against 682 and 584 kOhm in the
+schematic, so its fold node sits about 50 mV lower. The csa meets its
+rows on the extraction (pm_csa_drawn 89.5 degrees at slow_cold, csa_loop;
+the channel rows in the sign-off run named in the README), and no resistor
+was redrawn. The shaper's divided resistors are sized with the generic model
+as well and would come out about 13% higher once drawn, which its trim
+cannot take at every corner; this is on the pending list for the shaper's
+layout.
+
+29. Loop break of the charge amplifier moved to its input gate
+==============================================================
+
+A flat extraction keeps no csa_amp inside the drawn cell, so the stability
+bench could no longer break the loop at the amplifier's output. The input
+device's gate is now the csa's port gate, joined to in one level up, and
+both the channel's stability bench and the block's csa_loop break the loop
+there, with the gate as the load side. At tt the channel's pm_csa is
+93.3 degrees on the schematic with the new break and 95.6 degrees on the
+extraction (stability, tt); broken at the output it was 92.5 to 94.5 degrees
+over the corners (sign-off run of commit 3e218ee). csa_loop gives 85.5
+degrees on the schematic at tt.

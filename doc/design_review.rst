@@ -177,21 +177,23 @@ run.
      - About 1 pF of n-well capacitance of the feedback units on csa_out is
        carried by no element.
      - minor
-     - Not taken yet: the kit's n-well diode comes with the drawn charge
-       amplifier.
-     - stability, chain (open)
+     - The drawn array's n-well (10692 um2) is carried by the extraction,
+       1.30 pF from out to vss.
+     - every channel bench, on the extracted csa
    * - R13
      - The start-up row covers the bias only; the ready time after power-up
        and after a pt_sel change is not measured.
      - costs margin
-     - Not taken yet: ready-time records outside CI come with the datasheet.
-     - open
+     - Ready time from a dead supply and the wait after a live pt_sel
+       change, measured outside CI.
+     - make ready (records in the README)
    * - R14
      - The stability bench breaks the charge amplifier's loop inside its
        subcircuit, which a flat extraction does not have.
      - blocks (drawn row)
-     - Not taken yet: the input gate becomes a port with the layout.
-     - pm_csa_drawn (open)
+     - The input device's gate is a port of the csa, joined to in one level
+       up; both loop benches break the loop there.
+     - pm_csa (stability), pm_csa_drawn (csa_loop on the extraction)
    * - R15
      - The peaking ratio spreads 7.69 to 8.42 over 8 samples, more than the
        bank sections explain.
@@ -203,8 +205,9 @@ run.
        schematic and a layout fault whose copy keeps the clean GDS change
        nothing simulated.
      - blocks (planted faults)
-     - Not taken yet: comes with the layout and the model.
-     - faults (open)
+     - The layout fault is a patch to the layout script, rebuilt with
+       ``make layout``; the model fault waits for the model.
+     - csa's lvs; model fault (open)
    * - R17
      - A peak comparator sized for 1.2 mV would freeze 5 to 18 us late.
      - costs margin
@@ -221,8 +224,9 @@ run.
      - An unshielded input wire across the feedback array adds about 5 fF to
        Cf.
      - costs margin
-     - Not taken yet: comes with the layout.
-     - open
+     - in runs on met3 between two vss guards over a vss shield, and Cf's
+       top plate has a small contact.
+     - extraction: 0.32 fF from in to out, 0.22 fF from in to vgf
 
 4. Status at the last sign-off run
 ==================================
