@@ -400,3 +400,137 @@ three or four. In ``.ci/run`` on a clean clone of commit 3e218ee, with
 nothing else running, the longest single runs were stability and noise at
 slow_cold (209 and 208 s), the spec rows took 742 s and the whole of CI
 14 min 10 s.
+
+25. Peaking-time ratio spread under mismatch
+============================================
+
+Over the 8 mismatch samples the ratio of the peaking times lay at 7.69 to
+8.41, with a standard deviation of 0.294 (3.6%), and three samples lay
+above 8.4 (peaking, tt, 8 samples, schematic). The divider banks were taken
+to explain about 1%. To find the rest, one device group at a time was made
+free of mismatch in a scratch copy of the netlist, by multiplying its
+``mult`` by 10^6: the kit divides the threshold spread by sqrt(l w mult),
+and the instances and their draws stay as they were, so each sample's
+change is that group's share. The following table gives the ratio over the
+8 samples and the standard deviation of the change per sample (peaking, tt,
+8 samples, schematic, every run with the trim search).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 25 15 20
+
+   * - Group made ideal
+     - Ratio over 8 samples
+     - Std. deviation
+     - Change per sample
+   * - none (first landing)
+     - 7.687 to 8.411
+     - 0.294
+     -
+   * - divider banks, 12 and 82 units
+     - 7.666 to 8.439
+     - 0.298
+     - 0.016
+   * - divider outputs with their cascodes
+     - 7.641 to 8.418
+     - 0.248
+     - 0.176
+   * - turn mirrors
+     - 7.603 to 8.263
+     - 0.278
+     - 0.167
+   * - conveyor OTAs, bank cascodes, pt_sel gates
+     - 7.740 to 8.380
+     - 0.262
+     - 0.141
+   * - standing-current sources, bias and return copy
+     - 7.750 to 8.518
+     - 0.292
+     - 0.057
+   * - integrator and buffer opamps
+     - 7.691 to 8.408
+     - 0.292
+     - 0.004
+
+Poly resistors, capacitors, the baseline holder and the blocks outside the
+shaper were not part of the sensitivity run.
+
+The groups that mattered share one cause. At 5 us a divider unit carries
+33 to 133 nA at rest and up to 0.5 uA in a 30000 e pulse, and its W 1 L 1
+cascode then takes most of vcn, which stood at 0.59 V. The bank and output
+units had 18 to 73 mV of drain voltage and worked in triode, so each divided
+current followed its own cascode's threshold, a mismatch that the 40 us
+setting, with eight times less current and 90 to 140 mV, does not share.
+The turn mirrors likewise had 0.10 to 0.16 V at 5 us under vcp at vdd -
+0.57 V. The triode units also shortened the 5 us peaking time by about 2%
+against the 40 us one, which is why the 40 us section had needed only 82
+units.
+
+The vcn self-cascode first got a single W 0.42 L 20 lower device in place of
+the W 1 L 8, and vcp's lower device became W 0.42 L 20, so vcn rose from
+0.59 to 0.69 V and vcp fell to vdd - 0.8 V, which gives the turn mirrors
+0.3 V at 5 us. These changes keep the instances, and so the draws of the
+table, and the spread fell to 0.145 (7.83 to 8.28), with the 40 us section
+at 86 units. That device gave no operating point at slow_cold, so the lower
+device is now a stack of two W 1 L 20 devices: vcn is 0.68 V at tt and
+0.70 V at slow_cold, the units keep at least 90 mV at 5 us at tt, and the
+cascodes at least 0.2 V at 40 us. The added instance changes the draws of
+every later one, and on the new draws the spread was 0.192, with one sample
+at 8.51. There, making the turn mirrors ideal left 0.068, and making the
+divider outputs, bank and bank cascodes ideal left 0.116. The turn mirrors
+were therefore changed from lvt W 1 L 8 to standard-vt W 4 L 2 at the same
+area, about half the threshold spread, which took the spread to 0.139 and
+the ratio to 7.85. The 40 us section now has 88 units instead of 82 (the
+return copy likewise), which centres the ratio near 8.
+
+The triode units had also cut the 5 us gain: the shaper peak was 0.808 V at
+5 us against 0.877 V at 40 us (code 3, tt). In saturation both are 0.886 V,
+and the held amplitude rose to 0.883 V, above the 0.84 V of function_tt
+(chain, tt). Rp_2 is therefore 9% lower (segments of 77.3 um in place of
+85.2 um) and C2 9% larger (0.57 pF), which keeps its time constant and
+brings the second integrator's gain from 3.82 to 3.48.
+
+The following table gives the figures of the channel as it is now (peaking,
+schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 15 15 15 30
+
+   * - Run
+     - Trim code
+     - tpeak_5us
+     - tpeak_40us
+     - Ratio
+   * - tt
+     - 2
+     - 5.054 us
+     - 40.497 us
+     - 8.014
+   * - tt, 8 samples
+     -
+     -
+     -
+     - 7.876 to 8.235, std. deviation 0.127
+   * - slow_cold
+     - 0
+     - 5.300 us
+     - 41.897 us
+     - 7.906
+   * - fast_hot
+     - 5
+     - 4.916 us
+     - 39.808 us
+     - 8.097
+
+The 8 sample ratios are 8.007, 8.181, 8.090, 7.937, 8.111, 8.235, 7.876 and
+7.944. This is the second recorded attempt at the row; it now meets 7.6 to
+8.4 at every sample. At half the step (tscale 0.5, tt) the three figures are
+5.0531 us, 40.4964 us and 8.0142. The held amplitude is 0.79994 V at tt
+(0.79985 V at tscale 0.5), 0.70213 V at slow_cold and 0.91598 V at fast_hot
+(chain). The loop margins at tt are at least 54.7 degrees for the conveyors
+and 63.6 degrees for the second integrator (stability). With the 5 us path
+slower against its time constants, the trim sits at code 2 at tt instead of
+3, and at slow_cold at code 0, the end of its range, 5.30 us against the
+5 us target. The planted fault that shortens the 40 us section by 12 units
+now goes from 88 to 76 units.

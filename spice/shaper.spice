@@ -27,10 +27,12 @@ xrz  o1   cz  vss sky130_fd_pr__res_high_po w=0.35 l=20
 * -----------------------------------------------------------------------------
 * Conveyor: holds node a at ref and sinks its current through the divider bank
 * -----------------------------------------------------------------------------
-* The bank is 12 units (5 us) plus 82 units whose gates are switched in at
-* 40 us. 82 and not 84: the 5 us path carries about 2% of fixed delay
-* (amplifiers, conveyors, gain stage), so the ratio of the peaking times comes
-* out near 8 with the 40 us time constants 2% short of 8 times. Outputs are units of the same size sharing gate g and cascode vcn.
+* The bank is 12 units (5 us) plus 88 units whose gates are switched in at
+* 40 us. 88 and not 84: the 5 us path carries about 4% more delay than the
+* 40 us one (amplifiers, conveyors, gain stage, turn mirrors), so the ratio of
+* the peaking times comes out near 8 with the 40 us time constants about 4%
+* over 8 times.
+* Outputs are units of the same size sharing gate g and cascode vcn.
 * cm from g to a is a Miller capacitor: it sets the loop's crossover near
 * 1.5 MHz whatever the bank current, which rises fourfold with the signal.
 .subckt shaper_conv vdd vss a ref g vcn pt ptn pb
@@ -44,9 +46,9 @@ xcm  g    a   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 * divider bank, unit W 1 L 4 (gm/ID 18 to 24 from 5 to 70 nA a unit)
 xb1  s1   g    vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc1  a    vcn  s1   vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb8  s8   g8   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=82 mult=82 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc8  a    vcn  s8   vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=82 mult=82 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The 82-unit gates leave g at 5 us, so the loop there sees a fifth of the gate load.
+xb8  s8   g8   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=88 mult=88 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc8  a    vcn  s8   vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=88 mult=88 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The 88-unit gates leave g at 5 us, so the loop there sees a fifth of the gate load.
 xg8n g    pt   g8   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xg8p g    ptn  g8   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xg8o g8   ptn  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -86,10 +88,13 @@ xs1  u1   t0n a   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 * -----------------------------------------------------------------------------
 * Cascoded PMOS mirror: turns a sunk divider output into a sourced one
 * -----------------------------------------------------------------------------
+* Its current falls eightfold at 40 us, so the mirror's threshold mismatch
+* moves the ratio of the peaking times. Standard-vt W 4 L 2 halves the spread
+* of the lvt W 1 L 8 it replaces at the same area.
 .subckt shaper_turn vdd in out vcp
-xpd  qd   in   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpd  qd   in   vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpc  in   vcp  qd   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpo  qo   in   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpo  qo   in   vdd  vdd sky130_fd_pr__pfet_01v8 w=4 l=2 m=3 mult=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xpk  out  vcp  qo   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends shaper_turn
 
@@ -109,9 +114,9 @@ xmp  out  in   vdd  vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd
 * and s2 by unit counts, so no offset current is needed there:
 *   x  : R = 6 Rp_x (2 units)      Cd + Cx 1.1 pF   tau 2.5 us at 5 us
 *   s1 : Rin = 2 Rp_x (6 units)    Rf = 4 Rp_1 (3)  C1 0.99 pF  gain 3.33
-*   s2 : Rin = 2 Rp_1 (6 units)    Rf = 4 Rp_2 (3)  C2 0.52 pF  gain 3.82
-* with Rp_x 379 k, Rp_1 631 k, Rp_2 1.21 M at trim code 3. The product of the
-* gains, 12.7, makes up for Cx and for the charge that Mf adds to Cf.
+*   s2 : Rin = 2 Rp_1 (6 units)    Rf = 4 Rp_2 (3)  C2 0.57 pF  gain 3.48
+* with Rp_x 379 k, Rp_1 631 k, Rp_2 1.10 M at trim code 3. The product of the
+* gains, 11.6, makes up for Cx and for the charge that Mf adds to Cf.
 .subckt shaper vdd vss in x out pt_sel trim0 trim1 trim2 vref ib
 
 * bias: ib is a 1 uA line; PMOS unit W 1 L 4 carries 50 nA
@@ -119,13 +124,19 @@ xpd  ib   ib   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=20 mult=20 ad=0.29
 xpn  nb   ib   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnd  nb   nb   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* NMOS cascode bias near 0.65 V: self-cascode pair fed 50 nA
+* NMOS cascode bias near 0.68 V: self-cascode over an L 40 um stack, fed 50 nA.
+* At 5 us a divider unit carries up to 0.5 uA and its cascode takes most of
+* vcn. With a single L 8 lower device vcn sat at 0.59 V, the units had 20 to
+* 70 mV of drain voltage and worked in triode, and the divided currents then
+* followed the cascodes' mismatch at 5 us only. At tt the units now keep
+* 90 mV or more at 5 us, and the cascodes 0.2 V or more at 40 us.
 xpc  vcn  ib   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcn1 vcn  vcn  cm   vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcn2 cm   vcn  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcn2 cm   vcn  cm2  vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcn3 cm2  vcn  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* PMOS cascode bias near vdd - 0.75 V
-xcp1 pm   vcp  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PMOS cascode bias near vdd - 0.8 V, so the turn mirrors keep 0.3 V at 5 us
+xcp1 pm   vcp  vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xcp2 vcp  vcp  pm   vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xcps vcp  nb   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -157,8 +168,8 @@ xcx1 s1   vcn  sx1  vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=6 mult=6 ad=0.29 as=0.
 xibr dr   ib   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrb1 sr1  dr   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrc1 dr   vcn  sr1  vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrb8 sr8  dr8  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=82 mult=82 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrc8 dr   vcn  sr8  vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=82 mult=82 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrb8 sr8  dr8  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=88 mult=88 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrc8 dr   vcn  sr8  vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=88 mult=88 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr8n dr   pt_sel dr8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xr8p dr   ptn  dr8  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xr8o dr8  ptn  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -183,8 +194,8 @@ xc12 s2   vcn  s12  vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=6 mult=6 ad=0.29 as=0.
 
 * ---- integrator 2 ----
 xa2  vdd  vss  vref s2   out  ib shaper_opamp cc=21
-xc2i s2   out sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
-xr2  out  a2   t0n t1n t2n vss shaper_rp lseg=85.2
+xc2i s2   out sky130_fd_pr__cap_mim_m3_1 w=16.9 l=16.9
+xr2  out  a2   t0n t1n t2n vss shaper_rp lseg=77.3
 xcv2 vdd  vss  a2   vbl  g2 vcn pt_sel ptn ib shaper_conv
 * standing current 2.0 uA, 0.4 uA above the balance at s2, so the baseline
 * holder's reference vbl sits near 0.87 V, inside its output range
