@@ -608,9 +608,10 @@ slower against its time constants, the trim sits at code 2 at tt instead of
 now goes from 88 to 76 units.
 
 A live pt_sel change now moves the baseline by 116 to 132 mV instead of
-about 275 mV, and the holder slews 4.1, 6.2 and 12.8 mV/ms at slow_cold, tt
-and fast_hot (ptswitch; 6.2149 mV/ms at tscale 0.5, tt), so baseline_slew
-stays unmet at fast_hot. The baseline error is 0.011 mV at most at tt
-(baseline), and the ENC at tt is 144.3, 148.3 and 129.6 e for the 5 us,
-40 us and 40 us at 1 pA rows (noise), against 142.1, 150.9 and 132.5 e
-before.
+about 275 mV. Before the holder's tail was mended (design note 25) it
+slewed 4.1, 6.2 and 12.8 mV/ms at slow_cold, tt and fast_hot (ptswitch,
+6.2149 mV/ms at tscale 0.5, tt); with both changes it slews 5.2 mV/ms at
+fast_hot (ptswitch, extracted csa). The baseline error is 0.011 mV at most
+at tt (baseline), and the ENC at tt is 144.3, 148.3 and 129.6 e for the
+5 us, 40 us and 40 us at 1 pA rows (noise, schematic csa), against 142.1,
+150.9 and 132.5 e before.
