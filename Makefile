@@ -69,10 +69,13 @@ blocks: tools
 	done
 
 # Crossings of process, supply, temperature and passives, outside CI: each
-# block's shortest bench and the channel's chain and peaking benches.
+# block's shortest bench and the channel's chain and peaking benches, with
+# the drawn csa as in the sign-off.
 CROSSING_BENCHES := bias_dc csa_step gain_step shaper_pulse pdh_hold chain peaking
-crossings: tools
-	@printf 'include = "signoff/icepeak.limits.toml"\n[library]\ncells = ["bias", "csa", "gain", "shaper", "pdh"]\nschematic = "spice/{cell}.spice"\n[spice]\noptions = "gmin=1e-15 abstol=1e-16"\n' > build/crossings.toml
+CROSSING_JOBS    ?= 4
+crossings: tools layout
+	@printf 'include = "signoff/icepeak.limits.toml"\n[library]\ncells = ["bias", "csa", "gain", "shaper", "pdh"]\nschematic = "spice/{cell}.spice"\n' > build/crossings.toml
+	@printf '[[cell]]\nname = "csa"\nlayout = "build/gds/csa.gds"\nports = "vdd vss in gate out pz vgf ib"\n[spice]\noptions = "gmin=1e-15 abstol=1e-16"\n' >> build/crossings.toml
 	@printf '[[corner]]\nname = "ss_1v71_0c"\nprocess = "ss"\nvdd = 1.71\ntemp = 0\n' >> build/crossings.toml
 	@printf '[[corner]]\nname = "ff_1v71_70c"\nprocess = "ff"\nvdd = 1.71\ntemp = 70\n' >> build/crossings.toml
 	@printf '[[corner]]\nname = "ss_rc_low"\nprocess = "ss"\nvdd = 1.8\ntemp = 27\nres = "low"\ncap = "low"\n' >> build/crossings.toml
@@ -80,7 +83,7 @@ crossings: tools
 	@for bench in bias_dc csa_step gain_step shaper_pulse pdh_hold; do printf '[[bench]]\nname = "%s"\ndeck = "benches/%s.sp"\n' $$bench $$bench >> build/crossings.toml; done
 	@printf '[[bench]]\nname = "chain"\ndeck = "benches/chain.sp"\npost = "python3 benches/chain_post.py"\n' >> build/crossings.toml
 	@printf '[[bench]]\nname = "peaking"\ncommand = "python3 benches/peaking.py"\ncell = ["bias", "csa", "gain", "shaper", "pdh"]\n' >> build/crossings.toml
-	ICEPEAK_WORKERS=1 signoff sim build/crossings.toml $(CROSSING_BENCHES) -j 4 --samples 0 \
+	ICEPEAK_WORKERS=1 signoff sim build/crossings.toml $(CROSSING_BENCHES) -j $(CROSSING_JOBS) --samples 0 \
 		--corner ss_1v71_0c,ff_1v71_70c,ss_rc_low,ff_rc_high --out build/crossings 2>&1 | tee build/crossings.log
 
 # Ready times from a dead supply (0.1 pA and 10 pA, 40 us) and after a live

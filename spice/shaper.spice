@@ -56,8 +56,8 @@ xg8o g8   ptn  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd
 * Divided-resistor segment string with trim
 * -----------------------------------------------------------------------------
 * Rp = (11 + code) segments of lseg um; the trim segments sit at the
-* virtual-ground end so their switches see a few hundred mV at most.
-.subckt shaper_rp top a t0n t1n t2n vss lseg=40
+* virtual-ground end, which is vref_s for Rp_x and Rp_1 but vbl for Rp_2.
+.subckt shaper_rp top a t0 t1 t2 t0n t1n t2n vdd vss lseg=40
 xr0  top  n1  vss sky130_fd_pr__res_high_po w=0.35 l={lseg}
 xr1  n1   n2  vss sky130_fd_pr__res_high_po w=0.35 l={lseg}
 xr2  n2   n3  vss sky130_fd_pr__res_high_po w=0.35 l={lseg}
@@ -78,9 +78,14 @@ xr15 u2   m2a vss sky130_fd_pr__res_high_po w=0.35 l={lseg}
 xr16 m2a  u1  vss sky130_fd_pr__res_high_po w=0.35 l={lseg}
 xr17 u1   a   vss sky130_fd_pr__res_high_po w=0.35 l={lseg}
 * shorting switches, on when their trim bit is low
+* Transmission gates: vbl sits near 1.17 V at ff, 1.71 V and 70 C, where an
+* NMOS switch alone reads 58 kOhm at 5 us but 6 kOhm at 40 us (vbl 1.0 V).
 xs4  u4   t2n u2  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs2  u2   t1n u1  vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xs1  u1   t0n a   vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp4  u4   t2  u2  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp2  u2   t1  u1  vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xp1  u1   t0  a   vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends shaper_rp
 
 * -----------------------------------------------------------------------------
@@ -141,7 +146,7 @@ xcd  in   x   sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
 
 * x buffer drives Rp_x without loading x
 xbx  vdd  vss  x    bx   bx   ib shaper_opamp cc=17
-xrx  bx   ax   t0n t1n t2n vss shaper_rp lseg=26.2
+xrx  bx   ax   trim0 trim1 trim2 t0n t1n t2n vdd vss shaper_rp lseg=26.2
 xcvx vdd  vss  ax   vref gx vcn pt_sel ptn ib shaper_conv
 * standing current 0.4 uA
 xibx ax   ib   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -169,7 +174,7 @@ xtrx vdd  prx  x    vcp shaper_turn
 * ---- integrator 1 ----
 xa1  vdd  vss  vref s1   v1   ib shaper_opamp cc=21
 xc1i s1   v1  sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xr1  v1   a1   t0n t1n t2n vss shaper_rp lseg=44.2
+xr1  v1   a1   trim0 trim1 trim2 t0n t1n t2n vdd vss shaper_rp lseg=44.2
 xcv1 vdd  vss  a1   vref g1 vcn pt_sel ptn ib shaper_conv
 * standing current 0.8 uA
 xib1 a1   ib   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -184,7 +189,7 @@ xc12 s2   vcn  s12  vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=6 mult=6 ad=0.29 as=0.
 * ---- integrator 2 ----
 xa2  vdd  vss  vref s2   out  ib shaper_opamp cc=21
 xc2i s2   out sky130_fd_pr__cap_mim_m3_1 w=16.1 l=16.1
-xr2  out  a2   t0n t1n t2n vss shaper_rp lseg=85.2
+xr2  out  a2   trim0 trim1 trim2 t0n t1n t2n vdd vss shaper_rp lseg=85.2
 xcv2 vdd  vss  a2   vbl  g2 vcn pt_sel ptn ib shaper_conv
 * standing current 2.0 uA, 0.4 uA above the balance at s2, so the baseline
 * holder's reference vbl sits near 0.87 V, inside its output range
