@@ -443,3 +443,76 @@ Magic's full rules want every p diffusion within 15 um of an n tap (LU.3).
 The 122 um unit strips had taps only at their ends. The array is now three
 banks of 20, 21 and 20 rows with n-tap rows between them, each bank between
 vgf bars of its own, and Mf in the middle of the centre bank.
+
+28. Peaking-time ratio 7.43 at ff, 1.71 V and 70 C
+==================================================
+
+The crossing runs found a ratio of 7.43 at ff devices, 1.71 V, 70 C and
+typical passives: the trim search chose code 1 for 5.05 us, and the 40 us
+time was 37.51 us (peaking, commit 180baa8, schematic csa). Code 3 peaked
+there at 5.61 us against 5.12 us at tt, while the csa and gain stage
+outputs rose as at tt to within the 20 ns step, and the operating points of
+the opamps and conveyors showed nothing near its limit.
+
+Rp_2 ends at a2, which conveyor 2 holds at vbl, not at vref_s, so its trim
+switches do not sit a few hundred millivolts above vss as the other strings'
+do. vbl lies at 1.04 V at tt and at 1.17 V at this corner with pt_sel 0, and
+at 0.89 and 1.00 V with pt_sel 1, since the bank ratios of the two settings
+differ (note 15). The switches were NMOS devices with their gates at vdd;
+at 1.71 V and vbl 1.17 V the switch on at code 3 read 58 kOhm (25 mV at
+0.43 uA) with pt_sel 0 but 6 kOhm with pt_sel 1 (operating point of the
+channel). That lengthened the second integrator at 5 us alone, and the trim
+then shortened the 40 us time with it. Each trim switch is now a
+transmission gate: a W 2 L 0.15 pfet_01v8 beside the NMOS device, its gate
+on the trim bit itself.
+
+The ratio at that corner is 7.98 on the schematic csa (code 2, 5.03 and
+40.14 us) and 7.81 on the extracted one (code 1, 4.82 and 37.60 us; make
+crossings, commit c4e5ce7). The following table gives the other corners
+(peaking, extracted csa, commit c4e5ce7).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 20 20 25
+
+   * - Corner
+     - Trim code
+     - tpeak_5us
+     - tpeak_40us
+     - Ratio
+   * - tt
+     - 2
+     - 4.865 us
+     - 38.41 us
+     - 7.894
+   * - slow_cold
+     - 0
+     - 5.188 us
+     - 39.71 us
+     - 7.654
+   * - fast_hot
+     - 6
+     - 5.012 us
+     - 40.05 us
+     - 7.991
+
+On the schematic csa the change moved the ratio from 7.97 to 8.08 at tt,
+from 7.78 to 7.80 at slow_cold and from 8.01 to 8.13 at fast_hot. The
+extracted csa adds about 0.16 us to the 5 us time at tt (code 3: 5.20
+against 5.04 us), which is why slow_cold stands 0.05 above the limit at the
+bottom code.
+
+29. Held amplitude over 1.0 V at ss with low passives
+=====================================================
+
+The first crossing run gave a held amplitude of 1.0015 V at ss devices,
+1.8 V, 27 C and low resistors and capacitors (chain, schematic csa), over
+the function row's 1.0 V. The csa step was 108.6 mV there, 93.5 mV at tt
+and 81.2 mV at ff with high passives. The step goes as 1/Cf, so an even
+spread of the MIM capacitance is uneven in the step, and the low corner
+gains more than the high one loses. On commit 180baa8 the same run gave
+0.998 V on the schematic csa and 0.964 V on the extracted csa, which every
+channel bench now simulates. After note 28 it is 0.939 V, and 0.653 V at ff
+with high passives (make crossings, commit c4e5ce7, extracted csa); at tt
+it is 0.775 V (chain, extracted csa), inside the typical window. No change
+was made for this case; it stays in the sign-off as a row of its own.

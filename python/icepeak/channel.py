@@ -26,6 +26,12 @@ STEPS_PER_PEAKING = 250
 AFTER_EVENT = 2.5
 STEP_SCALE = "SIGNOFF_TSCALE"
 
+# The baseline before the event must sit near vref_s. An operating point
+# found by source stepping once left the shaper output at 0.88 V before a
+# 40 us event at slow_cold, where vref_s is 0.41 V, and the run still
+# printed a peaking time.
+BASELINE_TOLERANCE = 0.02
+
 
 def peaking_setting(pt_sel):
     return 5e-6 if pt_sel == 0 else 40e-6
@@ -60,6 +66,7 @@ def _event(pt_sel, code, leakage, electrons, folder):
     # Each run has a folder of its own. The waveform is written to the
     # bench folder, where the pulse plot reads it.
     wave = Path(folder).resolve() / f"{name}.txt"
+    reference = Path(folder).resolve() / name / "vref_s.txt"
     body = "\n".join([
         OPTIONS,
         f".include {TOP}",
@@ -68,12 +75,18 @@ def _event(pt_sel, code, leakage, electrons, folder):
         ".control",
         "run",
         f"wrdata {wave} v(xdut.shp_out)",
+        f"wrdata {reference} v(xdut.vref_s)",
         ".endc",
     ])
     wave.unlink(missing_ok=True)
+    reference.unlink(missing_ok=True)
     output = spice.run_deck(body, Path(folder) / name, name)
     columns = spice.read_columns(wave, ["shaper"])
     base = waves.value_at(columns["time"], columns["shaper"], EVENT - 0.5e-6)
+    references = spice.read_columns(reference, ["vref"])
+    offset = base - waves.value_at(references["time"], references["vref"], EVENT - 0.5e-6)
+    if abs(offset) > BASELINE_TOLERANCE:
+        raise waves.WaveError(f"{name}: baseline {offset * 1e3:.1f} mV from vref_s before the event")
     when, top = waves.peak(columns["time"], columns["shaper"], EVENT, stop)
     return (when - EVENT - benchlib.PULSE / 2) * 1e6, top - base, output
 

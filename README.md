@@ -115,7 +115,10 @@ the extracted netlist). The picture below is made by `tools/plot_layout.py`.
 
 The block benches used while designing (`benches/bias_dc.sp`, `csa_*.sp`,
 `gain_*.sp`, `shaper_pulse.sp`, `pdh_*.sp`) run at tt with `make blocks`;
-they are not part of the sign-off.
+they are not part of the sign-off. `make crossings` runs the shortest
+of them, with the chain and peaking benches, at four corners that cross
+supply, temperature and passives against the devices; the Crossings
+document (`doc/crossings.rst`) gives the figures.
 
 ## 3 Use
 
@@ -149,5 +152,5 @@ failed stands on the pending list, `signoff/pending`, each row with its reason.
 | tests | tests of the measurement package, `faults/` planted faults |
 | layout | `csa.py`, the gdstk script of the drawn charge amplifier |
 | tools | `gmid.py`, the gm/ID table generator; `plot_layout.py`, the layout picture |
-| doc | design notes, design review, gm/ID tables (`doc/gmid`, generated) |
+| doc | design notes, design review, crossings, gm/ID tables (`doc/gmid`, generated) |
 | signoff | configuration, locked limits, pending list |
