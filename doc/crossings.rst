@@ -218,7 +218,8 @@ with the runs before and after.
      - After
    * - tpeak_ratio
      - ff_1v71_70c
-     - 7.425, code 1 (peaking, commit 180baa8, schematic csa)
+     - 7.425, code 1 (peaking, commit 180baa8, schematic csa); 7.027,
+       code 0 (extracted csa)
      - 7.983, code 2 (schematic csa); 7.807, code 1 (make crossings, commit
        c4e5ce7, extracted csa)
    * - function
@@ -232,7 +233,13 @@ divided resistor sit at vbl, near 1.17 V at ff, 1.71 V and 70 C, where an
 NMOS switch with its gate at vdd barely conducts. The switches are now
 transmission gates (Design notes, section 28). The held amplitude at
 ss_rc_low follows 1/Cf; with the extracted csa it is inside its limit, and
-it was not changed (Design notes, section 29).
+it was not changed (Design notes, section 29). The peaking bench now also
+fails an event run whose baseline stands away from vref_s, after one such
+run at slow_cold had printed a ratio (Design notes, section 30).
+
+The rows of the crossing cases, run as in section 5, give the same figures
+as make crossings: 7.8069 and 0.93921 V (commit a01c361, extracted csa). At
+half the step they give 7.8076 and 0.93911 V.
 
 5. Rows in the sign-off
 =======================

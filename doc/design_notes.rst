@@ -496,11 +496,17 @@ crossings, commit c4e5ce7). The following table gives the other corners
      - 40.05 us
      - 7.991
 
-On the schematic csa the change moved the ratio from 7.97 to 8.08 at tt,
-from 7.78 to 7.80 at slow_cold and from 8.01 to 8.13 at fast_hot. The
-extracted csa adds about 0.16 us to the 5 us time at tt (code 3: 5.20
-against 5.04 us), which is why slow_cold stands 0.05 above the limit at the
-bottom code.
+With the extracted csa the ratio was 7.76 at tt and 7.03 at ff, 1.71 V and
+70 C before the change (peaking, and at the crossing in make crossings'
+configuration, commit 180baa8); slow_cold is the subject of note 30. On the schematic csa the
+change moved the ratio from 7.97 to 8.08 at tt, from 7.78 to 7.80 at
+slow_cold and from 8.01 to 8.13 at fast_hot. The extracted csa adds about
+0.16 us to the 5 us time at tt (code 3: 5.20 against 5.04 us), which is why
+slow_cold stands 0.05 above the limit at the bottom code. The phase margins
+at slow_cold and fast_hot are at least 84.8 and 85.7 degrees for the first
+integrator, 67.2 and 64.7 for the second, 52.7 and 50.2 for the conveyors
+and 89.7 and 89.6 for the baseline holder (stability, extracted csa), and
+the ratio at ff, 1.71 V and 70 C moves by 0.0007 at half the step.
 
 29. Held amplitude over 1.0 V at ss with low passives
 =====================================================
@@ -514,5 +520,20 @@ gains more than the high one loses. On commit 180baa8 the same run gave
 0.998 V on the schematic csa and 0.964 V on the extracted csa, which every
 channel bench now simulates. After note 28 it is 0.939 V, and 0.653 V at ff
 with high passives (make crossings, commit c4e5ce7, extracted csa); at tt
-it is 0.775 V (chain, extracted csa), inside the typical window. No change
-was made for this case; it stays in the sign-off as a row of its own.
+it is 0.775 V, inside the typical window, and at slow_cold and fast_hot
+0.677 and 0.914 V (chain, extracted csa). No change was made for this case;
+it stays in the sign-off as a row of its own.
+
+30. Peaking time read from a false operating point
+==================================================
+
+On commit 180baa8 with the extracted csa, the peaking bench printed a ratio
+of 8.15 at slow_cold (code 0, 5.20 and 42.37 us). The operating point of
+its 40 us event run had failed gmin stepping and came from source
+stepping, with csa_out at 1.69 V and vbl at 0.05 V. The shaper output still
+stood 0.54 V above vref_s before the event and clipped near 1.66 V, so the
+printed 40 us time was no peaking time. With note 28's netlist gmin stepping
+converges there and the ratio is 7.65. Each event run now writes vref_s
+beside the shaper output and fails when the baseline before the event lies
+more than 20 mV from it; on commit 180baa8 the same run then ends with
+that message instead of a figure (peaking, slow_cold, extracted csa).

@@ -27,9 +27,9 @@ AFTER_EVENT = 2.5
 STEP_SCALE = "SIGNOFF_TSCALE"
 
 # The baseline before the event must sit near vref_s. An operating point
-# found by source stepping once left the shaper output at 0.88 V before a
-# 40 us event at slow_cold, where vref_s is 0.41 V, and the run still
-# printed a peaking time.
+# found by source stepping once left the shaper output 0.54 V above vref_s
+# before a 40 us event at slow_cold, and the run still printed a peaking
+# time.
 BASELINE_TOLERANCE = 0.02
 
 
