@@ -230,7 +230,8 @@ with the runs before and after.
 
 The ratio failed because the trim switches of the second integrator's
 divided resistor sit at vbl, near 1.17 V at ff, 1.71 V and 70 C, where an
-NMOS switch with its gate at vdd barely conducts. The switches are now
+NMOS switch with its gate at vdd had ten times the resistance it had at
+40 us, with vbl at 1.00 V. The switches are now
 transmission gates (Design notes, section 28). The held amplitude at
 ss_rc_low follows 1/Cf; with the extracted csa it is inside its limit, and
 it was not changed (Design notes, section 29). The peaking bench now also
@@ -238,7 +239,7 @@ fails an event run whose baseline stands away from vref_s, after one such
 run at slow_cold had printed a ratio (Design notes, section 30).
 
 The rows of the crossing cases, run as in section 5, give the same figures
-as make crossings: 7.8069 and 0.93921 V (commit a01c361, extracted csa). At
+as make crossings: 7.8069 and 0.93921 V (commit 256b932, extracted csa). At
 half the step they give 7.8076 and 0.93911 V.
 
 5. Rows in the sign-off
@@ -248,8 +249,8 @@ signoff's corners apply to every row, and ``at`` can move the supply and
 temperature but not the passives, so each failed case is a bench of its
 own: it takes the process of one sign-off corner and writes the supply,
 temperature and passives of the crossing into its own copy of signoff's
-header. Only its row names that corner, and the two rows are given in the
-following table.
+header. Only its row names that corner, and signoff sim without a corner
+runs the bench there alone. The two rows are given in the following table.
 
 .. list-table::
    :header-rows: 1

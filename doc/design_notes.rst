@@ -469,7 +469,7 @@ on the trim bit itself.
 The ratio at that corner is 7.98 on the schematic csa (code 2, 5.03 and
 40.14 us) and 7.81 on the extracted one (code 1, 4.82 and 37.60 us; make
 crossings, commit c4e5ce7). The following table gives the other corners
-(peaking, extracted csa, commit c4e5ce7).
+(peaking, extracted csa, commit 256b932).
 
 .. list-table::
    :header-rows: 1
