@@ -69,8 +69,10 @@ blocks: tools
 	done
 
 # Crossings of process, supply, temperature and passives, outside CI: each
-# block's shortest bench and the channel's chain and peaking benches.
+# block's shortest bench and the channel's chain and peaking benches, with
+# the drawn csa as in the sign-off.
 CROSSING_BENCHES := bias_dc csa_step gain_step shaper_pulse pdh_hold chain peaking
+CROSSING_JOBS    ?= 4
 crossings: tools layout
 	@printf 'include = "$(CONFIG)"\n' > build/crossings.toml
 	@printf '[[corner]]\nname = "ss_1v71_0c"\nprocess = "ss"\nvdd = 1.71\ntemp = 0\n' >> build/crossings.toml
@@ -78,7 +80,7 @@ crossings: tools layout
 	@printf '[[corner]]\nname = "ss_rc_low"\nprocess = "ss"\nvdd = 1.8\ntemp = 27\nres = "low"\ncap = "low"\n' >> build/crossings.toml
 	@printf '[[corner]]\nname = "ff_rc_high"\nprocess = "ff"\nvdd = 1.8\ntemp = 27\nres = "high"\ncap = "high"\n' >> build/crossings.toml
 	@for bench in bias_dc csa_step gain_step shaper_pulse pdh_hold; do printf '[[bench]]\nname = "%s"\ndeck = "benches/%s.sp"\n' $$bench $$bench >> build/crossings.toml; done
-	ICEPEAK_WORKERS=1 signoff sim build/crossings.toml $(CROSSING_BENCHES) -j 4 --samples 0 \
+	ICEPEAK_WORKERS=1 signoff sim build/crossings.toml $(CROSSING_BENCHES) -j $(CROSSING_JOBS) --samples 0 \
 		--corner ss_1v71_0c,ff_1v71_70c,ss_rc_low,ff_rc_high --out build/crossings 2>&1 | tee build/crossings.log
 
 # Ready times from a dead supply (0.1 pA and 10 pA, 40 us) and after a live

@@ -615,3 +615,97 @@ fast_hot (ptswitch, extracted csa). The baseline error is 0.011 mV at most
 at tt (baseline), and the ENC at tt is 144.3, 148.3 and 129.6 e for the
 5 us, 40 us and 40 us at 1 pA rows (noise, schematic csa), against 142.1,
 150.9 and 132.5 e before.
+
+31. Peaking-time ratio 7.43 at ff, 1.71 V and 70 C
+==================================================
+
+The crossing runs found a ratio of 7.43 at ff devices, 1.71 V, 70 C and
+typical passives: the trim search chose code 1 for 5.05 us, and the 40 us
+time was 37.51 us (peaking, commit 180baa8, schematic csa). Code 3 peaked
+there at 5.61 us against 5.12 us at tt, while the csa and gain stage
+outputs rose as at tt to within the 20 ns step, and the operating points of
+the opamps and conveyors showed nothing near its limit.
+
+Rp_2 ends at a2, which conveyor 2 holds at vbl, not at vref_s, so its trim
+switches do not sit a few hundred millivolts above vss as the other strings'
+do. vbl lies at 1.04 V at tt and at 1.17 V at this corner with pt_sel 0, and
+at 0.89 and 1.00 V with pt_sel 1, since the bank ratios of the two settings
+differ (note 15). The switches were NMOS devices with their gates at vdd;
+at 1.71 V and vbl 1.17 V the switch on at code 3 read 58 kOhm (25 mV at
+0.43 uA) with pt_sel 0 but 6 kOhm with pt_sel 1 (operating point of the
+channel). That lengthened the second integrator at 5 us alone, and the trim
+then shortened the 40 us time with it. Each trim switch is now a
+transmission gate: a W 2 L 0.15 pfet_01v8 beside the NMOS device, its gate
+on the trim bit itself.
+
+The ratio at that corner is 7.98 on the schematic csa (code 2, 5.03 and
+40.14 us) and 7.81 on the extracted one (code 1, 4.82 and 37.60 us; make
+crossings, commit c4e5ce7). The following table gives the other corners
+(peaking, extracted csa, commit 256b932).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 15 20 20 25
+
+   * - Corner
+     - Trim code
+     - tpeak_5us
+     - tpeak_40us
+     - Ratio
+   * - tt
+     - 2
+     - 4.865 us
+     - 38.41 us
+     - 7.894
+   * - slow_cold
+     - 0
+     - 5.188 us
+     - 39.71 us
+     - 7.654
+   * - fast_hot
+     - 6
+     - 5.012 us
+     - 40.05 us
+     - 7.991
+
+With the extracted csa the ratio was 7.76 at tt and 7.03 at ff, 1.71 V and
+70 C before the change (peaking, and at the crossing in make crossings'
+configuration, commit 180baa8); slow_cold is the subject of note 30. On the schematic csa the
+change moved the ratio from 7.97 to 8.08 at tt, from 7.78 to 7.80 at
+slow_cold and from 8.01 to 8.13 at fast_hot. The extracted csa adds about
+0.16 us to the 5 us time at tt (code 3: 5.20 against 5.04 us), which is why
+slow_cold stands 0.05 above the limit at the bottom code. The phase margins
+at slow_cold and fast_hot are at least 84.8 and 85.7 degrees for the first
+integrator, 67.2 and 64.7 for the second, 52.7 and 50.2 for the conveyors
+and 89.7 and 89.6 for the baseline holder (stability, extracted csa), and
+the ratio at ff, 1.71 V and 70 C moves by 0.0007 at half the step.
+
+32. Held amplitude over 1.0 V at ss with low passives
+=====================================================
+
+The first crossing run gave a held amplitude of 1.0015 V at ss devices,
+1.8 V, 27 C and low resistors and capacitors (chain, schematic csa), over
+the function row's 1.0 V. The csa step was 108.6 mV there, 93.5 mV at tt
+and 81.2 mV at ff with high passives. The step goes as 1/Cf, so an even
+spread of the MIM capacitance is uneven in the step, and the low corner
+gains more than the high one loses. On commit 180baa8 the same run gave
+0.998 V on the schematic csa and 0.964 V on the extracted csa, which every
+channel bench now simulates. After note 28 it is 0.939 V, and 0.653 V at ff
+with high passives (make crossings, commit c4e5ce7, extracted csa); at tt
+it is 0.775 V, inside the typical window, and at slow_cold and fast_hot
+0.677 and 0.914 V (chain, extracted csa). No change was made for this case;
+it stays in the sign-off as a row of its own.
+
+33. Peaking time read from a false operating point
+==================================================
+
+On commit 180baa8 with the extracted csa, the peaking bench printed a ratio
+of 8.15 at slow_cold (code 0, 5.20 and 42.37 us). The operating point of
+its 40 us event run had failed gmin stepping and came from source
+stepping, with csa_out at 1.69 V and vbl at 0.05 V. The shaper output still
+stood 0.54 V above vref_s before the event and clipped near 1.66 V, so the
+printed 40 us time was no peaking time. With note 28's netlist gmin stepping
+converges there and the ratio is 7.65. Each event run now writes vref_s
+beside the shaper output and fails when the baseline before the event lies
+more than 20 mV from it; on commit 180baa8 the same run then ends with
+that message instead of a figure (peaking, slow_cold, extracted csa).
