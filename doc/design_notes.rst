@@ -605,7 +605,7 @@ and 63.6 degrees for the second integrator (stability). With the 5 us path
 slower against its time constants, the trim sits at code 2 at tt instead of
 3, and at slow_cold at code 0, the end of its range, 5.30 us against the
 5 us target. The planted fault that shortens the 40 us section by 12 units
-now goes from 88 to 76 units.
+now goes from 90 to 78 units.
 
 A live pt_sel change now moves the baseline by 116 to 132 mV instead of
 about 275 mV. Before the holder's tail was mended (design note 25) it
@@ -615,6 +615,13 @@ fast_hot (ptswitch, extracted csa). The baseline error is 0.011 mV at most
 at tt (baseline), and the ENC at tt is 144.3, 148.3 and 129.6 e for the
 5 us, 40 us and 40 us at 1 pA rows (noise, schematic csa), against 142.1,
 150.9 and 132.5 e before.
+
+The merged channel (this change with the transmission-gate trim switches
+of design note 31 and the drawn csa) gave 7.67 to 8.02 over the 8 samples
+and 7.76 at slow_cold, close to the lower limit, so the 40 us section and
+its return copy went from 88 to 90 units: 7.82 to 8.18 over the 8 samples,
+7.97 at tt and 8.10 at fast_hot, and 7.99 at ff, 1.71 V and 70 C (peaking
+and peaking_ff_1v71_70c, extracted csa).
 
 31. Peaking-time ratio 7.43 at ff, 1.71 V and 70 C
 ==================================================

@@ -27,11 +27,11 @@ xrz  o1   cz  vss sky130_fd_pr__res_high_po w=0.35 l=20
 * -----------------------------------------------------------------------------
 * Conveyor: holds node a at ref and sinks its current through the divider bank
 * -----------------------------------------------------------------------------
-* The bank is 12 units (5 us) plus 88 units whose gates are switched in at
-* 40 us. 88 and not 84: the 5 us path carries about 4% more delay than the
-* 40 us one (amplifiers, conveyors, gain stage, turn mirrors), so the ratio of
-* the peaking times comes out near 8 with the 40 us time constants about 4%
-* over 8 times.
+* The bank is 12 units (5 us) plus 90 units whose gates are switched in at
+* 40 us. 90 and not 84: the 5 us path carries about 6% more delay than the
+* 40 us one (amplifiers, conveyors, gain stage, turn mirrors, drawn csa), so
+* the ratio of the peaking times comes out near 8 with the 40 us time
+* constants about 6% over 8 times.
 * Outputs are units of the same size sharing gate g and cascode vcn.
 * cm from g to a is a Miller capacitor: it sets the loop's crossover near
 * 1.5 MHz whatever the bank current, which rises fourfold with the signal.
@@ -46,9 +46,9 @@ xcm  g    a   sky130_fd_pr__cap_mim_m3_1 w=15.8 l=15.8
 * divider bank, unit W 1 L 4 (gm/ID 18 to 24 from 5 to 70 nA a unit)
 xb1  s1   g    vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xc1  a    vcn  s1   vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xb8  s8   g8   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=88 mult=88 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xc8  a    vcn  s8   vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=88 mult=88 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* The 88-unit gates leave g at 5 us, so the loop there sees a fifth of the gate load.
+xb8  s8   g8   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=90 mult=90 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xc8  a    vcn  s8   vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=90 mult=90 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The 90-unit gates leave g at 5 us, so the loop there sees a fifth of the gate load.
 xg8n g    pt   g8   vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xg8p g    ptn  g8   vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xg8o g8   ptn  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -173,8 +173,8 @@ xcx1 s1   vcn  sx1  vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=6 mult=6 ad=0.29 as=0.
 xibr dr   ib   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrb1 sr1  dr   vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrc1 dr   vcn  sr1  vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrb8 sr8  dr8  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=88 mult=88 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrc8 dr   vcn  sr8  vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=88 mult=88 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrb8 sr8  dr8  vss  vss sky130_fd_pr__nfet_01v8 w=1 l=4 m=90 mult=90 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrc8 dr   vcn  sr8  vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=90 mult=90 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xr8n dr   pt_sel dr8 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xr8p dr   ptn  dr8  vdd sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xr8o dr8  ptn  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
