@@ -26,7 +26,7 @@ cdet1   in1   0  200f
 ileak1  in1   0  0.1p
 cload1  out1  0  50f
 vpz1    pz1   0  0.45
-x1      vdd 0 in1 gate1 out1 pz1 vgf1 ib1 csa
+x1      vdd 0 in1 gate1 out1 pz1 vgf1 ib1 0 csa
 vinj1   gate1 in1  dc 0 ac 1
 iinj1   0     gate1 dc 0 ac 0
 
@@ -34,7 +34,7 @@ cdet2   in2   0  200f
 ileak2  in2   0  10p
 cload2  out2  0  50f
 vpz2    pz2   0  0.45
-x2      vdd 0 in2 gate2 out2 pz2 vgf2 ib2 csa
+x2      vdd 0 in2 gate2 out2 pz2 vgf2 ib2 0 csa
 vinj2   gate2 in2  dc 0 ac 1
 iinj2   0     gate2 dc 0 ac 0
 

@@ -35,8 +35,8 @@ vpz1    pz1   0  0.45
 cload2  out2  0  50f
 vpz2    pz2   0  0.45
 
-x1      vdd1 0 in1 in1 out1 pz1 vgf1 ib1 csa
-x2      vdd2 0 in2 in2 out2 pz2 vgf2 ib2 csa
+x1      vdd1 0 in1 in1 out1 pz1 vgf1 ib1 0 csa
+x2      vdd2 0 in2 in2 out2 pz2 vgf2 ib2 0 csa
 
 .control
 tran 2n 20u

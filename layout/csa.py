@@ -415,7 +415,7 @@ def feedback_array(d, ax, ay):
 def amplifier(d):
     """Device rows either side of the track channel, bias filter block above."""
     vss_y, n_low = 0.3, 1.3
-    channel = Channel(d, n_low + 11.4, ["sink", "ng", "nr", "cn", "bn", "cp", "fold", "pr", "pg", "ib", "out"])
+    channel = Channel(d, n_low + 11.4, ["sink", "ng", "nr", "cn", "bn", "cp", "fold", "pr", "pg", "ib", "out", "reset"])
     drop = channel.drop
     p_top = channel.y["out"] + 6.2
     vdd_y = p_top + 1.0
@@ -427,7 +427,10 @@ def amplifier(d):
         "xmnd":   Row(d, 42.0, n_low, 2, 1, ["nr", "cn"], ["cn"], False),
         "xmbn":   Row(d, 44.6, n_low, 2, 8, ["vss", "bn"], ["bn"], False),
         "xmnp":   Row(d, 54.2, n_low, 2, 8, ["vss", "cp"], ["bn"], False),
+        "xsp":    Row(d, 66.8, n_low, 1, 1, ["ib", "pg"], ["reset"], False, True),
+        "xsn":    Row(d, 68.7, n_low, 1, 1, ["bn", "ng"], ["reset"], False, True),
     }
+    d.box(NSDM, n["xsp"].x - IMPLANT, n_low - IMPLANT, n["xsn"].right + IMPLANT, n_low + 1 + IMPLANT)
     tap_strip(d, 0.5, 63.5, vss_y, False)
     for row in n.values():
         row.to_rail("vss", vss_y)
@@ -449,6 +452,13 @@ def amplifier(d):
     row = n["xmnp"]
     drop("cp", row.sd[1], row.strap("cp", 0))
     drop("bn", row.gate_centres("bn")[0], row.bar_y, 0)
+
+    # reset switches on the filtered gates
+    for name, (outer, inner) in (("xsp", ("ib", "pg")), ("xsn", ("bn", "ng"))):
+        row = n[name]
+        drop(outer, row.sd[0], row.strap(outer, 0))
+        drop(inner, row.sd[1], row.strap(inner, 0))
+        drop("reset", row.gate_centres("reset")[0], row.bar_y, 0)
 
     # p row, diffusion tops under the vdd rail
     def p_row(x, width, length, nets, gates):
@@ -620,6 +630,7 @@ def build():
     d.stack(array["bus"], strap_y, 1, 3)
     d.label(MET3, "out", array["bus"], low_y)
     d.label(MET3, "ib", channel.span["ib"][0], channel.y["ib"])
+    d.label(MET3, "reset", channel.span["reset"][0], channel.y["reset"])
 
     # in: Mf drain up to met3, then met4 onto the MIM
     in_end = cf_x + CF_SIDE + 1.7

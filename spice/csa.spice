@@ -99,7 +99,7 @@ xpz60 pz vgf out csa_unit
 * -----------------------------------------------------------------------------
 * Amplifier: NMOS input folded cascode with its own bias
 * -----------------------------------------------------------------------------
-.subckt csa_amp vdd vss gate out ib
+.subckt csa_amp vdd vss gate out ib reset
 
 * bias line termination and PMOS mirror
 xmref   ib   ib   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=3   l=4  ad=0.87 as=0.87 pd=6.58 ps=6.58       $ gm/ID 7, Vsg 0.69 V: ib line near 1.1 V
@@ -119,6 +119,13 @@ xfn2    nm   nm   ng   nm  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.12 as=0.1
 xcfn    ng   vss  sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xmpn1   bn   ib   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4  ad=0.44 as=0.44 pd=3.58 ps=3.58       $ 0.5 uA to the NMOS bias
 xmpn2   cn   ib   vdd  vdd sky130_fd_pr__pfet_01v8_lvt w=1.5 l=4  ad=0.44 as=0.44 pd=3.58 ps=3.58       $ 0.5 uA to the NMOS cascode bias
+
+* Reset joins each filtered gate to its bias line. From a dead supply pg
+* starts at vdd and ng at vss, and the pseudo-resistors pass only the
+* off-current of their reverse leg, femtoamperes at slow_cold, so the
+* amplifier would stay without bias for seconds.
+xsp     pg   reset ib   vss sky130_fd_pr__nfet_01v8_lvt w=1   l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsn     ng   reset bn   vss sky130_fd_pr__nfet_01v8_lvt w=1   l=1   ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * input device
 xmin    fold gate vss  vss sky130_fd_pr__nfet_01v8     w=10  l=1  ad=2.9  as=2.9  pd=20.6 ps=20.6 m=8   $ 8 uA, gm/ID 22, 80 um2 (Cgg 0.34 pF) for 1/f, in at 0.53 V
@@ -146,7 +153,7 @@ xmsink  sink ng   vss  vss sky130_fd_pr__nfet_01v8     w=2   l=8  ad=0.58 as=0.5
 * -----------------------------------------------------------------------------
 * The input device's gate is a port of its own, joined to in one level up, so
 * that a loop bench can break the loop outside the drawn cell.
-.subckt csa vdd vss in gate out pz vgf ib
-xamp vdd vss gate out ib csa_amp
+.subckt csa vdd vss in gate out pz vgf ib reset
+xamp vdd vss gate out ib reset csa_amp
 xfb  in out out pz vgf csa_feedback
 .ends csa

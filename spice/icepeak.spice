@@ -10,7 +10,7 @@
 .subckt icepeak vdd vss in out pt_sel trim0 trim1 trim2 hold clear lockout reset
 
 xbias   vdd vss reset vgf vref_g vref_s ib_csa ib_gain ib_shaper ib_pdh      bias
-xcsa    vdd vss in in csa_out x vgf ib_csa                                  csa
+xcsa    vdd vss in in csa_out x vgf ib_csa reset                            csa
 xgain   vdd vss csa_out gain_out vref_g ib_gain                             gain
 xshaper vdd vss gain_out x shp_out pt_sel trim0 trim1 trim2 vref_s ib_shaper shaper
 xpdh    vdd vss shp_out out hold clear lockout reset vref_s ib_pdh          pdh
