@@ -443,3 +443,63 @@ Magic's full rules want every p diffusion within 15 um of an n tap (LU.3).
 The 122 um unit strips had taps only at their ends. The array is now three
 banks of 20, 21 and 20 rows with n-tap rows between them, each bank between
 vgf bars of its own, and Mf in the middle of the centre bank.
+
+28. Charge amplifier without bias for seconds after power-up
+============================================================
+
+From a dead supply the channel did not become ready at slow_cold with
+0.1 pA of leakage: csa_out was at 0.067 V after 10 ms and 0.20 V after
+1.9 s (ready_power, extracted csa). The vgf replica and its follower were
+not the cause: vgr, vgf and the replica's drain d settled at 0.064, 0.075
+and 0.517 V within 5 ms (tt: 0.212, 0.218 and 0.656 V). The charge
+amplifier's own bias was. Its fold and sink gates pg and ng are coupled
+to vdd and vss by their 1.8 pF filter capacitors, so they start at the
+rails, and the back-to-back pseudo-resistors that should bring them to ib
+and bn pass only the off-current of their reverse leg. At slow_cold pg
+stayed at 1.697 V against 0.931 V on ib, and ng at 3 mV against 0.682 V
+on bn, for the whole 0.19 s of the run; at tt pg fell only from 1.78 to
+1.37 V in 0.29 s. With neither the fold source nor the sink conducting,
+csa_out could not rise to turn Mf on, and the input, which the leakage had
+pulled to -1.57 V while the supply was off, climbed 40 mV in 0.19 s. These
+figures are from a 0.3 s copy of ready_power with more nodes saved, at
+slow_cold and tt with 0.1 pA and the extracted csa.
+
+Reset now joins pg to ib and ng to bn through two lvt NMOS switches
+(W 1 um, L 1 um) in the charge amplifier, which takes reset as a ninth
+port. In the same copy of the bench both gates reach their lines within
+20 us, and the input is at its rest of 0.56 V by 0.5 ms. csa_out then
+climbs as 0.1 pA charges Cf, from 0.18 V at 1 ms to 0.63 V at 0.2 s
+(ready_power, slow_cold), and the baseline holder follows. Ready times
+from a dead supply, to within 1 mV of the final value (ready_power,
+extracted csa):
+
+==========  =======  ========  =======
+Corner      Leakage  Baseline  csa_out
+==========  =======  ========  =======
+slow_cold   0.1 pA   477 ms    219 ms
+slow_cold   10 pA    418 ms    6.5 ms
+tt          0.1 pA   349 ms    199 ms
+tt          10 pA    313 ms    9.5 ms
+fast_hot    0.1 pA   245 ms    304 ms
+fast_hot    10 pA    225 ms    4.5 ms
+==========  =======  ========  =======
+
+The channel arms within 0.05 us of the last clear in every case. Before the
+change the same bench gave 363 and 798 ms at tt and 0.1 pA, 356 and 402 ms
+at tt and 10 pA, and at slow_cold and 0.1 pA a record that ended with
+csa_out still rising by about 0.03 V/s. At half the time step, in a 1 s
+record, the slow_cold baseline at 0.1 pA settles in 477.27 ms and csa_out
+in 218.8 ms, against 477.3 and 219 ms in the 2 s record at the full step.
+
+The switches sit in the n row of the drawn cell with a reset track in its
+channel; DRC and LVS of the csa are clean (signoff run of the csa
+configuration, drc and lvs), and the extraction couples reset to out by
+0.32 fF. With reset low the channel rows hold (extracted csa, before and
+after): held amplitude 0.77962 and 0.77979 V at tt, 0.68091 and 0.68446 V
+at slow_cold, 0.92278 and 0.92299 V at fast_hot (chain), and supply power
+162.53 and 162.54 uW (power, tt). The bias start-up is 13.5 us at slow_cold
+(startup), since it has no csa. The ENC after the change is 132.8, 142.7
+and 165.6 e rms at 5 us and 140.6, 147.5 and 169.6 e rms at 40 us at
+slow_cold, tt and fast_hot (noise).
+The charge amplifier's phase margin is 94.0 deg at slow_cold, its lowest
+(stability).
