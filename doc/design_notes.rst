@@ -724,8 +724,8 @@ From a dead supply the channel did not become ready at slow_cold with
 0.1 pA of leakage: csa_out was at 0.067 V after 10 ms and 0.20 V after
 1.9 s (ready_power, extracted csa). The vgf replica and its follower were
 not the cause: vgr, vgf and the replica's drain d settled at 0.064, 0.075
-and 0.517 V within 5 ms (tt: 0.212, 0.218 and 0.656 V). The charge
-amplifier's own bias was. Its fold and sink gates pg and ng are coupled
+and 0.517 V within 5 ms (tt: 0.212, 0.218 and 0.656 V within 10 ms). The
+charge amplifier's own bias was. Its fold and sink gates pg and ng are coupled
 to vdd and vss by their 1.8 pF filter capacitors, so they start at the
 rails, and the back-to-back pseudo-resistors that should bring them to ib
 and bn pass only the off-current of their reverse leg. At slow_cold pg
@@ -773,6 +773,7 @@ at slow_cold, 0.92278 and 0.92299 V at fast_hot (chain), and supply power
 162.53 and 162.54 uW (power, tt). The bias start-up is 13.5 us at slow_cold
 (startup), since it has no csa. The ENC after the change is 132.8, 142.7
 and 165.6 e rms at 5 us and 140.6, 147.5 and 169.6 e rms at 40 us at
-slow_cold, tt and fast_hot (noise).
+slow_cold, tt and fast_hot (noise); at fast_hot it was 165.7 and 169.7 e rms
+before.
 The charge amplifier's phase margin is 94.0 deg at slow_cold, its lowest
 (stability).

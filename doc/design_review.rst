@@ -201,8 +201,8 @@ run.
      - A sensitivity run found the divider units and turn mirrors in triode
        at 5 us. The NMOS cascode bias rises to 0.68 V and the PMOS one falls
        to vdd - 0.8 V, the turn mirrors are standard-vt W 4 L 2, the 40 us
-       section has 88 units, and Rp_2 is 9% lower for the gain the
-       saturated units restore (design notes, 25).
+       section has 90 units, and Rp_2 is 9% lower for the gain the
+       saturated units restore (design notes, 30).
      - tpeak_ratio_mismatch
    * - R16
      - With the charge amplifier extracted, a model fault patched into its

@@ -152,8 +152,9 @@ xit1 vdd  vss  trim1  t1n shaper_inv
 xit2 vdd  vss  trim2  t2n shaper_inv
 
 * ---- CR: Cd into x ----
-* Cd 1 pF sets the pole-zero ratio K = 3 Cd / Cf = 60
-xcd  in   x   sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3
+* Cd sets the pole-zero ratio K = 3 Cd / Cf = 60 against the drawn csa's
+* Cf of about 51.8 fF (Mf's 1.3 fF and the input's coupling included)
+xcd  in   x   sky130_fd_pr__cap_mim_m3_1 w=22.7 l=22.7
 
 * x buffer drives Rp_x without loading x
 xbx  vdd  vss  x    bx   bx   ib shaper_opamp cc=17

@@ -51,7 +51,7 @@ GROUPS = [
     ("bias",        "bias block",
      ["xdut.xbias"]),
     ("rest",        "x buffer, shaper bias and decode, pdh, pin resistors",
-     _shaper("xbx", "xpd", "xpn", "xnd", "xpc", "xcn1", "xcn2", "xcp1", "xcp2",
+     _shaper("xbx", "xpd", "xpn", "xnd", "xpc", "xcn1", "xcn2", "xcn3", "xcp1", "xcp2",
              "xcps", "xipt", "xit0", "xit1", "xit2")
      + ["xdut.xpdh", "rpt", "rt0", "rt1", "rt2", "rclr", "rlck", "rrst"]),
 ]
