@@ -777,3 +777,19 @@ slow_cold, tt and fast_hot (noise); at fast_hot it was 165.7 and 169.7 e rms
 before.
 The charge amplifier's phase margin is 94.0 deg at slow_cold, its lowest
 (stability).
+
+35. Small event missed after a large one at 40 us
+=================================================
+
+With the drawn csa and the shaper changes of notes 30 and 31 together, the
+hold bench at slow_cold with pt_sel = 1 held three of its four events
+(``.ci/run`` of commit 44691bc): 300 us after the 30000 e event the shaper
+output still stood 8.8 mV above vref_s, above the re-arm level, so the
+1000 e event that followed found the channel not ready. The tail is the
+pole-zero residual. Mpz's K = 60 must equal 3 Cd / Cf, and the Cf of the
+drawn csa is about 51.8 fF with the 1.3 fF that Mf adds and the coupling of
+the drawn input, against the 50 fF that Cd was sized for. Cd is now 3.6%
+larger (MIM 22.7 by 22.7 um). The same run gives an error ratio of 0.17 with
+every event held (hold, slow_cold, pt_sel = 1, extracted csa); Cd 3.6%
+smaller instead left the miss in place. The larger Cd raises the channel's
+gain by the same 3.6%.

@@ -236,7 +236,8 @@ run.
 ==================================
 
 The runs named in the tables give the following today, from the sign-off run
-named in the README (schematic netlists).
+named in the README. The charge amplifier is simulated from its extraction
+in every channel bench; the other blocks are schematics.
 
 .. list-table::
    :header-rows: 1
@@ -245,16 +246,16 @@ named in the README (schematic netlists).
    * - ID
      - Status
    * - R1
-     - Passes: hold_error 0.23 to 0.64 at both settings and every corner,
+     - Passes: hold_error 0.17 to 0.59 at both settings and every corner,
        the 40 us runs at the minimum read timing with one hold an event.
    * - R2
-     - Passes: chain at 0.1 pA at every corner, pm_baseline 89 degrees; the
-       hold row passes at both settings and 10 pA.
+     - Passes: chain at 0.1 pA at every corner, pm_baseline 89.6 degrees;
+       the hold row passes at both settings and 10 pA.
    * - R3
-     - Passes: hold_error_mismatch 0.35 to 0.67 over the 8 samples, each
+     - Passes: hold_error_mismatch 0.35 to 0.59 over the 8 samples, each
        event held once; the noise bench prints the false-trigger rate.
    * - R4
-     - Passes: droop at most 0.13 mV at 70 C at every corner.
+     - Passes: droop at most 0.05 mV at 70 C at every corner.
    * - R5
      - Passes: chain at 0.1 pA at every corner, fast_hot included.
    * - R6
@@ -263,13 +264,14 @@ named in the README (schematic netlists).
      - Passes: tracking loop at least 62 degrees at rest, 0.4 uA and 3.2 uA
        (at rest only at 1.4 V), with the latches held in the tracking state.
    * - R8
-     - Passes: function 0.70 to 0.95 V over the corners, function_tt 0.80 V.
+     - Passes: function 0.70 to 0.91 V over the corners, function_tt
+       0.795 V.
    * - R9
-     - Open: the datasheet is not written.
+     - Open: the datasheet is not written; the waits it needs are measured
+       (README, ready times).
    * - C1
-     - Open: baseline_slew is met at slow_cold and tt (4.3 and
-       6.8 mV/ms) but not at fast_hot (15.1 mV/ms); the wait after a change
-       is not yet in a datasheet.
+     - Passes: baseline_slew 2.4 to 5.3 mV/ms over the corners (design note
+       25); the wait after a change is 0.1 to 0.2 s (make ready).
    * - C2
      - Open: waits for the model and a transistor INL run.
    * - C3
@@ -286,12 +288,25 @@ named in the README (schematic netlists).
      - Taken into every bench that reads a pedestal.
    * - R10
      - Passes: every transient deck states gear integration and its largest
-       step, and each figure moved by less than a tenth of its limit at
-       half the step.
+       step, and its figures were run once at half the step (design notes
+       17, 22, 25, 30, 31 and 34).
    * - R11, R17
-     - Pass: the fifth cut of the peak detect-and-hold takes both levels
-       from one comparator of large units (rows trigger_level_mismatch and
-       rearm_level_mismatch) and decides the peak in the current domain;
+     - Pass: trigger_level_mismatch and rearm_level_mismatch are met, and
        hold_error_mismatch is met.
-   * - R12 to R16, R18, R19
-     - Open: they come with the drawn charge amplifier and the model.
+   * - R12
+     - Taken: the extraction carries the n-well, 1.30 pF on out.
+   * - R13
+     - Taken: ready times 0.25 to 0.48 s from a dead supply and 0.1 to
+       0.2 s after a pt_sel change (make ready, runs named in the README).
+   * - R14
+     - Passes: pm_csa 94.0 to 97.0 degrees in the channel and pm_csa_drawn
+       89.4 degrees at its lowest on the extraction alone.
+   * - R15
+     - Passes: tpeak_ratio_mismatch 7.88 to 8.04 over the 8 samples.
+   * - R16
+     - The layout fault is caught by the csa's lvs; the model fault waits
+       for the model.
+   * - R18
+     - Open: comes with the model.
+   * - R19
+     - Passes: 0.54 fF from in to out and vgf together in the extraction.

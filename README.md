@@ -34,109 +34,186 @@ connects them. The ports of the channel are given in the following table.
 
 ## 2 Results
 
-The figures below come from `.ci/run` (that is, `make check`, which runs
-`signoff run -j 8` with one ngspice run a bench at a time) on a clean clone
-of commit 3e218ee with an empty HOME. Its circuits and configuration
-equal those of this commit. Since then the benches changed only in form
-(the pdh loop decks' state sources as one subcircuit, one trim-search call
-a code), with the same figures at tt, and the documents and
-`signoff/pending` changed. It ended SIGNOFF OPEN in 14 min 10 s on an 8-core
-machine with nothing else running (spec rows 742 s, planted fault 104 s);
-no single bench run took more than 209 s. Every figure is from the
-schematic netlists with estimated wire loads; no block is drawn or
-extracted yet, and the Python model does not exist yet. Each row is judged
-at tt (1.8 V, 27 C), slow_cold (ss, 1.71 V, 0 C, resistors and capacitors
-high) and fast_hot (ff, 1.89 V, 70 C, low), and with 8 fixed-seed mismatch
-samples at tt where the row asks for them. Every transient used Gear
-integration. The results are given in the following table.
+### 2.1 Sign-off
+
+The figures below come from `.ci/run` (that is, `make check`) on a clean
+clone of commit c700a9e with an empty HOME, on an 8-core machine. Since that
+commit only the documents and `signoff/pending` changed. The drawn charge
+amplifier's own configuration ended SIGNOFF PASS, and the channel's ended
+SIGNOFF OPEN: everything that failed is on the pending list, which is the
+three rows of the Python model. The channel's spec rows took 1324 s, its
+planted fault 225 s, and the whole of CI 26 min 16 s. Each row is judged at tt (1.8 V,
+27 C), slow_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and
+fast_hot (ff, 1.89 V, 70 C, low), and with 8 fixed-seed mismatch samples at
+tt where the row asks for them. Every transient used Gear integration.
+
+Every channel figure comes from the charge amplifier's extraction (its
+drawn layout, with the wiring capacitance and the n-well) together with
+the schematic netlists of the other blocks and estimated top-level wire
+loads. signoff's status column says "on the schematic" while any block of
+a bench is a schematic. The results are given in the following table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| held amplitude at the ADC for 30000 e, 5 us, typical | at least 0.76, at most 0.84 | 0.80443 | V | tt | 0.80443 | 0.80443 | met on the schematic |
-| held amplitude at the ADC for 30000 e, 5 us, every corner | at least 0.6, at most 1 | 0.956 | V | fast_hot | 0.70183 | 0.956 | met on the schematic |
-| equivalent noise charge, 5 us, 10 pA leakage | at most 200 | 156.66 | e rms | fast_hot | 127.21 | 156.66 | met on the schematic |
-| equivalent noise charge, 40 us, 10 pA leakage | at most 200 | 164.45 | e rms | fast_hot | 139.15 | 164.45 | met on the schematic |
-| equivalent noise charge, 40 us, 1 pA leakage | at most 100 | 148.41 | e rms | fast_hot | 120.49 | 148.41 | missed on the schematic (stretch) |
-| peaking time, 5 us setting | at least 4, at most 6 | 5.1187 | us | tt | 4.9369 | 5.1187 | met on the schematic |
-| peaking time, 40 us setting | at least 32, at most 48 | 39.195 | us | slow_cold | 39.195 | 40.778 | met on the schematic |
-| ratio of the two peaking times | at least 7.6, at most 8.4 | 7.7771 |  | slow_cold | 7.7771 | 8.0135 | met on the schematic |
-| ratio of the two peaking times, mismatch samples | at least 7.6, at most 8.4 | 8.4113 |  | tt sample 3 | 7.6869 | 8.4113 | missed on the schematic |
+| held amplitude at the ADC for 30000 e, 5 us, typical | at least 0.76, at most 0.84 | 0.79519 | V | tt | 0.79519 | 0.79519 | met on the schematic |
+| held amplitude at the ADC for 30000 e, 5 us, every corner | at least 0.6, at most 1 | 0.90657 | V | fast_hot | 0.70201 | 0.90657 | met on the schematic |
+| equivalent noise charge, 5 us, 10 pA leakage | at most 200 | 170.18 | e rms | fast_hot | 135.84 | 170.18 | met on the schematic |
+| equivalent noise charge, 40 us, 10 pA leakage | at most 200 | 165.68 | e rms | fast_hot | 142.09 | 165.68 | met on the schematic |
+| equivalent noise charge, 40 us, 1 pA leakage | at most 100 | 150.78 | e rms | fast_hot | 123.98 | 150.78 | missed on the schematic (stretch) |
+| peaking time, 5 us setting | at least 4, at most 6 | 5.496 | us | slow_cold | 4.8999 | 5.496 | met on the schematic |
+| peaking time, 40 us setting | at least 32, at most 48 | 43.637 | us | slow_cold | 39.116 | 43.637 | met on the schematic |
+| ratio of the two peaking times | at least 7.6, at most 8.4 | 8.109 |  | fast_hot | 7.9398 | 8.109 | met on the schematic |
+| ratio of the two peaking times, mismatch samples | at least 7.6, at most 8.4 | 7.8836 |  | tt sample 5 | 7.8836 | 8.0373 | met on the schematic |
 | integral nonlinearity, 1000 to 30000 e | at most 0.5 |  | %FS |  |  |  | not measured |
 | integral nonlinearity, 1000 to 30000 e, mismatch samples | at most 0.5 |  | %FS |  |  |  | not measured |
-| held peak error over max(1%, 1.5 mV), 1000 to 30000 e | at most 1 | 0.6427 |  | fast_hot pt_sel=0 | 0.2344 | 0.6427 | met on the schematic |
-| held peak error over max(1%, 1.5 mV), 5 us, mismatch samples | at most 1 | 0.6718 |  | tt pt_sel=0 sample 1 | 0.354 | 0.6718 | met on the schematic |
-| held peak droop over 1 ms under the ADC load, 70 C | at most 8 | 0.1264 | mV | fast_hot temp=70 | 0.0059 | 0.1264 | met on the schematic |
-| phase margin, charge amplifier | at least 45 | 92.46 | deg | slow_cold | 92.46 | 94.5 | met on the schematic |
-| phase margin, second gain stage | at least 45 | 67.25 | deg | slow_cold | 67.25 | 74.24 | met on the schematic |
-| phase margin, first shaper integrator | at least 45 | 84.75 | deg | slow_cold | 84.75 | 85.71 | met on the schematic |
-| phase margin, second shaper integrator | at least 45 | 64.63 | deg | fast_hot | 64.63 | 67.13 | met on the schematic |
-| phase margin, lowest of the divided-resistor conveyors | at least 45 | 50.36 | deg | fast_hot | 50.36 | 53.84 | met on the schematic |
-| phase margin, baseline holder loop | at least 45 | 89.4 | deg | fast_hot | 89.4 | 89.59 | met on the schematic |
+| held peak error over max(1%, 1.5 mV), 1000 to 30000 e | at most 1 | 0.5889 |  | fast_hot pt_sel=1 | 0.1698 | 0.5889 | met on the schematic |
+| held peak error over max(1%, 1.5 mV), 5 us, mismatch samples | at most 1 | 0.5941 |  | tt pt_sel=0 sample 5 | 0.3471 | 0.5941 | met on the schematic |
+| held peak droop over 1 ms under the ADC load, 70 C | at most 8 | 0.0456 | mV | fast_hot temp=70 | 0.0044 | 0.0456 | met on the schematic |
+| phase margin, charge amplifier | at least 45 | 94.02 | deg | slow_cold | 94.02 | 97.01 | met on the schematic |
+| phase margin, second gain stage | at least 45 | 66.04 | deg | slow_cold | 66.04 | 68.98 | met on the schematic |
+| phase margin, first shaper integrator | at least 45 | 83.88 | deg | fast_hot | 83.88 | 84.04 | met on the schematic |
+| phase margin, second shaper integrator | at least 45 | 62.13 | deg | fast_hot | 62.13 | 65.14 | met on the schematic |
+| phase margin, lowest of the divided-resistor conveyors | at least 45 | 50.51 | deg | fast_hot | 50.51 | 57.56 | met on the schematic |
+| phase margin, baseline holder loop | at least 45 | 89.57 | deg | fast_hot | 89.57 | 89.66 | met on the schematic |
 | phase margin, tracking loop at rest and while charging | at least 45 | 62.04 | deg | fast_hot | 62.04 | 63.21 | met on the schematic |
 | phase margin, output buffer with the ADC load | at least 45 | 66.32 | deg | fast_hot | 66.32 | 71.95 | met on the schematic |
 | bias settles within 5% after the supply ramp | at most 100 | 13.5 | us | slow_cold | 11.986 | 13.5 | met on the schematic |
-| supply power while armed, typical | at most 250 | 163.03 | uW | tt | 163.03 | 163.03 | met on the schematic |
+| supply power while armed, typical | at most 250 | 162.67 | uW | tt | 162.67 | 162.67 | met on the schematic |
 | model noise against the transistors, worst setting | at most 15 |  | % |  |  |  | not measured |
-| shaper baseline from vref_s at rest, 0.1 pA and 10 pA | at most 1 | 0.015336 | mV | slow_cold pt_sel=1 | 0.00024765 | 0.015336 | met on the schematic |
-| baseline holder slew after a live pt_sel change, 10 pA | at most 8 | 15.081 | mV/ms | fast_hot | 4.3235 | 15.081 | missed on the schematic |
+| shaper baseline from vref_s at rest, 0.1 pA and 10 pA | at most 1 | 0.019514 | mV | fast_hot pt_sel=1 | 0.0064548 | 0.019514 | met on the schematic |
+| baseline holder slew after a live pt_sel change, 10 pA | at most 8 | 5.27 | mV/ms | fast_hot | 2.3712 | 5.27 | met on the schematic |
 | trigger level above vref, 570 e with 60 e of offset either way | at least 13.6, at most 16.8 | 14.433 | mV | slow_cold | 14.433 | 15.792 | met on the schematic |
 | re-arm level above vref, below the trigger and above the noise | at least 3, at most 10 | 6.1149 | mV | slow_cold | 6.1149 | 6.8687 | met on the schematic |
 | trigger level above vref, mismatch samples | at least 13.6, at most 16.8 | 14.67 | mV | tt sample 2 | 14.67 | 15.358 | met on the schematic |
 | re-arm level above vref, mismatch samples | at least 3, at most 10 | 6.0613 | mV | tt sample 2 | 6.0613 | 6.7163 | met on the schematic |
 | holds caused by lockout falling on the tail of a pulse | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| ratio of the two peaking times at ff, 1.71 V, 70 C, typical passives | at least 7.6, at most 8.4 | 7.9972 |  | fast_hot | 7.9972 | 7.9972 | met on the schematic |
+| held amplitude for 30000 e, 5 us, at ss, 1.8 V, 27 C, low passives | at least 0.6, at most 1 | 0.91516 | V | slow_cold | 0.91516 | 0.91516 | met on the schematic |
 
-The held-peak rows are met at every corner and in every mismatch sample
-with the fifth cut of the peak detect-and-hold (design notes 21 to 23): the
-trigger and re-arm levels come from one comparator of large units and lie
-within 0.25 and 0.23 mV at 1 sigma over the 8 samples, the peak is decided
-in the current domain of the sense path, the tracking amplifier and buffer
-have a weak NMOS pair for the top of the range, and the latches cannot flip
-within one simulator step. The tracking loop is measured with its latches
-held in the tracking state by the bench.
+The drawn charge amplifier's own row, from `signoff run signoff/csa.toml` in
+the same run on its extraction alone, is given in the following table.
 
-Three rows are missed: the peaking-time ratio in mismatch sample 3 (8.41
-against 8.4, divider-bank mismatch), the baseline holder's slew at fast_hot
-(15.1 against the project's 8 mV/ms), and the stretch row of 100 e at 40 us
-and 1 pA (120 to 148 e, printed only). The model rows wait for the model.
-Each stands in `signoff/pending` with its reason. The planted fault (a
-40 us divider section one 12-unit group short,
-`tests/faults/short_40us_bank.patch`) is caught by the peaking-ratio row.
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| phase margin of the charge amplifier, extracted layout, 0.1 pA and 10 pA | at least 45 | 89.43 | deg | slow_cold | 89.43 | 90.219 | met |
+
+The only rows not met are those of the Python model, which does not exist
+yet, and the stretch row of 100 e at 40 us and 1 pA (124 to 151 e, printed
+only). The planted faults are caught: a 40 us divider section one 12-unit
+group short (`tests/faults/short_40us_bank.patch`) by the peaking-ratio
+row, and the layout fault by the csa's lvs. The noise bench took 358 to
+447 s a corner in this run, more than the 5 minutes a single run may take;
+this is on the pending list.
 
 The shaper output of the channel for 30000 e at both settings is shown below
-(peaking bench, tt, schematic, drawn by `tools/plot_pulses.py`).
+(peaking bench, tt, schematic csa, from an earlier cut of the shaper, drawn by
+`tools/plot_pulses.py`).
 
 ![shaper pulses](doc/shaper_pulses.png)
 
-`make layout` draws the charge amplifier into `build/gds/csa.gds`, and
-`signoff/csa.toml` checks it (drc, lvs and pex, and the loop's phase margin on
-the extracted netlist). The picture below is made by `tools/plot_layout.py`.
+### 2.1.1 Noise by block
+
+The noise bench also prints, at each setting, each block's share of the
+integrated output noise power (`enc_40us_1pa_dividers_share` and so on) and
+the ENC that the block alone would give (`enc_40us_1pa_dividers_e`); the
+block figures add in quadrature to the channel's. They come from ngspice's
+per-device noise of the same .noise run, grouped by instance path, and in the
+drawn csa by the nets of its devices (`python/icepeak/contributors.py`). The
+following table gives them at 40 us and 1 pA from the sign-off run above
+(trim codes 1, 0 and 5), in e rms with the share of the power in brackets.
+
+| Block | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| input device | 30.5 (5.8 %) | 29.7 (5.7 %) | 31.4 (4.3 %) |
+| Mf and the leakage shot noise | 17.7 (1.9 %) | 18.7 (2.3 %) | 18.2 (1.5 %) |
+| rest of the charge amplifier, Mpz included | 33.6 (7.0 %) | 32.0 (6.6 %) | 46.3 (9.4 %) |
+| gain stage | 4.5 (0.1 %) | 5.0 (0.2 %) | 3.8 (0.1 %) |
+| conveyors, divider banks and segment strings | 109.2 (74.2 %) | 105.0 (71.8 %) | 133.2 (78.0 %) |
+| integrator amplifiers | 8.9 (0.5 %) | 9.1 (0.5 %) | 8.9 (0.3 %) |
+| baseline holder | 0.8 (0.0 %) | 0.8 (0.0 %) | 0.8 (0.0 %) |
+| bias block | 40.3 (10.1 %) | 43.9 (12.6 %) | 37.5 (6.2 %) |
+| x buffer, shaper bias and decode, pdh, pin resistors | 6.6 (0.3 %) | 7.0 (0.3 %) | 6.1 (0.2 %) |
+| channel (enc_40us_1pa_e) | 126.75 | 123.98 | 150.78 |
+
+The divided resistors' conveyors, banks and outputs carry 72 to 78% of the
+output noise power at 40 us and 1 pA. Their bank and output units run at
+tens of nanoamperes, and their current noise sets the ENC. Every other block
+together gives 64 e at tt, 66 e at slow_cold and 71 e at fast_hot, so the
+stretch row of 100 e would be met only with the dividers' noise power cut
+to about 0.5 of its present value at tt and slow_cold and 0.3 at fast_hot.
+The input device (30 to 31 e), Mf with the leakage shot noise (18 to 19 e)
+and the bias block (38 to 44 e) do not set the gap.
+
+### 2.2 Ready times
+
+The channel is ready when the shaper baseline lies within 1 mV of its final
+value and a clear arms it. `make ready` measures this outside CI from a
+dead supply (vdd from 0 in 10 us, reset until 50 us) at 0.1 pA and 10 pA,
+and after a live pt_sel change either way at 10 pA, at 40 us and with the
+extracted csa. The power-up figures come from runs of commit 8b7f61d (the
+csa's reset switches, design note 34) and the pt_sel figures from commit
+e7dac77; the shaper changes made after them (design notes 30, 31 and 35)
+were not rerun with these benches. The channel armed within 0.05 us of a
+clear in every case. The times are given in the following table.
+
+| Case | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| power-up, 0.1 pA | 349 ms | 477 ms | 245 ms |
+| power-up, 10 pA | 313 ms | 418 ms | 225 ms |
+| pt_sel 0 to 1, 10 pA | 143 ms | 194 ms | 99 ms |
+| pt_sel 1 to 0, 10 pA | 138 ms | 189 ms | 96 ms |
+
+The firmware must therefore wait 0.5 s after power-up and 0.2 s after a
+pt_sel change, and then clear the channel, before it reads.
+
+### 2.3 Drawn charge amplifier
+
+`make layout` draws the charge amplifier, the whole csa leaf, into
+`build/gds/csa.gds` with a gdstk script, and `signoff/csa.toml` checks it.
+The cell is 222.95 by 87.10 um (19419 um2). Magic's full rules and the
+kit's KLayout deck find no error, netgen matches it to `spice/csa.spice`,
+and the planted layout fault (`tests/faults/csa_dummy_on_pz.patch`, the
+dummy rows of the feedback array contacted to the pz line) is caught by
+its lvs. The input runs on met3 between two vss guards over a vss shield.
+The extraction gives 0.32 fF from in to out and 0.22 fF from in to vgf
+(0.54 fF against the budget of 1 fF), and 1.30 pF from out to vss for the
+feedback array's n-well of 10692 um2. Every channel bench simulates this
+extraction. The picture below is made by `tools/plot_layout.py`.
 
 ![csa layout](doc/csa_layout.png)
 
+### 2.4 Crossings
+
+`make crossings` runs the shortest bench of each block with the chain and
+peaking benches at four corners that cross supply, temperature and
+passives against the devices. The Crossings document (`doc/crossings.rst`)
+gives the figures. The two cases that failed there are mended and kept as
+rows of the sign-off (tpeak_ratio_ff_1v71_70c and function_ss_rc_low).
+
 The block benches used while designing (`benches/bias_dc.sp`, `csa_*.sp`,
-`gain_*.sp`, `shaper_pulse.sp`, `pdh_*.sp`) run at tt with `make blocks`;
-they are not part of the sign-off. `make crossings` runs the shortest
-of them, with the chain and peaking benches, at four corners that cross
-supply, temperature and passives against the devices; the Crossings
-document (`doc/crossings.rst`) gives the figures.
+`gain_*.sp`, `shaper_pulse.sp`, `pdh_*.sp`) run at tt on the schematics with
+`make blocks`; they are not part of the sign-off.
 
 ## 3 Use
 
 `make` runs the channel at the typical corner (the chain, peaking and noise
 benches, side by side, each reported as it starts and ends with its time)
 and prints their figures; a command bench there runs up to three ngspice
-runs side by side. `make check` runs the Python tests, then
-`signoff run -j 8 signoff/icepeak.toml` with `ICEPEAK_WORKERS=1`, so that
-signoff's eight benches at a time each run one ngspice process, and prints
-`signoff/pending`.
+runs side by side. `make check` runs the Python tests, draws the charge
+amplifier (`make layout`), signs it off with `signoff run signoff/csa.toml`,
+then runs `signoff run -j 8 signoff/icepeak.toml` with `ICEPEAK_WORKERS=1`,
+so that signoff's eight benches at a time each run one ngspice process, and
+prints `signoff/pending`. `make ready` and `make crossings` run the longer
+records outside CI (section 2).
 
 Every transient bench integrates with Gear's method at a stated largest
 step. `--at tscale=0.5` on `signoff sim` halves that step, which is how each
 figure was shown converged (design notes, sections 17 and 22).
 
 The project needs `signoff`, the tested sign-off command installed on the
-machine, together with ngspice, the sky130A kit under `$PDK_ROOT` and Python 3
-with NumPy and pytest. signoff runs every bench at the corners of the
+machine, together with ngspice, Magic, netgen and KLayout (which signoff
+calls), the sky130A kit under `$PDK_ROOT` and Python 3 with NumPy, pytest
+and gdstk. signoff runs every bench at the corners of the
 specification, with fixed-seed mismatch samples where a row asks for them,
 and holds each figure to its limit. Only `SIGNOFF PASS` on its last line means
 that the channel is signed off. `SIGNOFF OPEN` means that everything that
@@ -147,9 +224,9 @@ failed stands on the pending list, `signoff/pending`, each row with its reason.
 | Folder | Contents |
 |---|---|
 | spice | one subcircuit file a block, and the top level |
-| benches | ngspice decks and Python command benches, with `lib/mcu.inc` (microcontroller and ADC bench models) |
-| python/icepeak | measurement package: waveforms, readout, noise, trim search, loop gain |
-| tests | tests of the measurement package, `faults/` planted faults |
+| benches | ngspice decks and Python command benches, with `lib/mcu.inc` (microcontroller and ADC bench models) and `lib/vgf_replica.inc` (an Mf unit for the csa block benches) |
+| python/icepeak | measurement package: waveforms, readout, noise and its contributors, trim search, loop gain |
+| tests | tests of the measurement package, `cases/` test inputs written here, `faults/` planted faults |
 | layout | `csa.py`, the gdstk script of the drawn charge amplifier |
 | tools | `gmid.py`, the gm/ID table generator; `plot_layout.py`, the layout picture |
 | doc | design notes, design review, crossings, gm/ID tables (`doc/gmid`, generated) |
