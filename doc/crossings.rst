@@ -268,3 +268,9 @@ runs the bench there alone. The two rows are given in the following table.
      - chain_ss_rc_low
      - slow_cold
      - ss, 1.8 V, 27 C, low passives
+
+The shaper changed after these runs (design notes 30 and 35: divider units
+out of triode, the 40 us section at 90 units, Cd 3.6% larger), and
+``make crossings`` was not run again. The two crossing rows of the sign-off
+give 7.997 and 0.9152 V in the run named in the README (commit c700a9e,
+extracted csa).

@@ -102,8 +102,8 @@ yet, and the stretch row of 100 e at 40 us and 1 pA (124 to 151 e, printed
 only). The planted faults are caught: a 40 us divider section one 12-unit
 group short (`tests/faults/short_40us_bank.patch`) by the peaking-ratio
 row, and the layout fault by the csa's lvs. The noise bench took 358 to
-447 s a corner in this run, more than the 5 minutes a single run may take;
-this is on the pending list.
+447 s a corner in this run and the peaking bench 309 s at fast_hot, more
+than the 5 minutes a single run may take; this is on the pending list.
 
 The shaper output of the channel for 30000 e at both settings is shown below
 (peaking bench, tt, schematic csa, from an earlier cut of the shaper, drawn by
