@@ -11,7 +11,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "python"))
 
-from icepeak import bench, spice  # noqa: E402
+from icepeak import bench, channel, spice  # noqa: E402
 
 PASSIVES = {"typical": ("nom", "typical"), "low": ("low", "low"), "high": ("high", "high")}
 CHAIN_DECK = ROOT / "benches" / "chain.sp"
@@ -45,6 +45,7 @@ def script(name):
 def chain(folder):
     """The chain deck and its post script, with the deck's includes made absolute."""
     lines = CHAIN_DECK.read_text().splitlines()[1:]
+    scale = os.environ.get(channel.STEP_SCALE)
     body = []
     for line in lines:
         if line.strip().lower() == ".end":
@@ -52,7 +53,6 @@ def chain(folder):
         match = re.match(r"^\.include\s+(\S+)$", line)
         if match:
             line = f".include {ROOT / match.group(1)}"
-        scale = os.environ.get("SIGNOFF_TSCALE")
         if scale and re.match(r"^\.param\s+tscale\s*=", line):
             line = f".param tscale = {float(scale):g}"
         body.append(line)

@@ -41,5 +41,6 @@ def main():
     print(f"holds_after_clear = {len(holds)}")
     print(f"wait_ms = {baseline_wait * 1e3:.2f}")
 
+
 if __name__ == "__main__":
     main()

@@ -478,15 +478,10 @@ def amplifier(d):
     for row in p.values():
         row.to_rail("vdd", vdd_y)
 
-    row = p["xmref"]
-    drop("ib", row.sd[1], row.strap("ib", 0))
-    drop("ib", row.gate_centres("ib")[0], row.bar_y, 0)
-    row = p["xmpn1"]
-    drop("bn", row.sd[1], row.strap("bn", 0))
-    drop("ib", row.gate_centres("ib")[0], row.bar_y, 0)
-    row = p["xmpn2"]
-    drop("cn", row.sd[1], row.strap("cn", 0))
-    drop("ib", row.gate_centres("ib")[0], row.bar_y, 0)
+    for name, drain in (("xmref", "ib"), ("xmpn1", "bn"), ("xmpn2", "cn")):
+        row = p[name]
+        drop(drain, row.sd[1], row.strap(drain, 0))
+        drop("ib", row.gate_centres("ib")[0], row.bar_y, 0)
     row = p["xmpd"]
     row.tie(1)
     drop("cp", row.sd[1], row.strap("cp", 0))
