@@ -792,4 +792,8 @@ the drawn input, against the 50 fF that Cd was sized for. Cd is now 3.6%
 larger (MIM 22.7 by 22.7 um). The same run gives an error ratio of 0.17 with
 every event held (hold, slow_cold, pt_sel = 1, extracted csa); Cd 3.6%
 smaller instead left the miss in place. The larger Cd raises the channel's
-gain by the same 3.6%.
+gain by the same 3.6%. At half the step the error ratio is 0.2185 against
+0.1698 (hold, slow_cold, pt_sel = 1, tscale 0.5 against the sign-off run of
+commit c700a9e), and at tt the peaking figures are 4.8997 us, 39.115 us and
+7.9832 against 4.8999 us, 39.1159 us and 7.983 (peaking, tt, extracted
+csa), each within a tenth of its limit.

@@ -170,15 +170,17 @@ pt_sel change, and then clear the channel, before it reads.
 
 `make layout` draws the charge amplifier, the whole csa leaf, into
 `build/gds/csa.gds` with a gdstk script, and `signoff/csa.toml` checks it.
-The cell is 222.95 by 87.10 um (19419 um2). Magic's full rules and the
-kit's KLayout deck find no error, netgen matches it to `spice/csa.spice`,
-and the planted layout fault (`tests/faults/csa_dummy_on_pz.patch`, the
-dummy rows of the feedback array contacted to the pz line) is caught by
-its lvs. The input runs on met3 between two vss guards over a vss shield.
-The extraction gives 0.32 fF from in to out and 0.22 fF from in to vgf
-(0.54 fF against the budget of 1 fF), and 1.30 pF from out to vss for the
-feedback array's n-well of 10692 um2. Every channel bench simulates this
-extraction. The picture below is made by `tools/plot_layout.py`.
+The cell is 222.95 by 87.10 um (19419 um2). In the sign-off run of section
+2.1, Magic's full rules and the kit's KLayout deck find no error, netgen
+matches it to `spice/csa.spice`, and the planted layout fault
+(`tests/faults/csa_dummy_on_pz.patch`, the dummy rows of the feedback array
+contacted to the pz line) is caught by its lvs. The input runs on met3
+between two vss guards over a vss shield. Its extraction (`signoff extract
+signoff/csa.toml csa`, the netlist the sign-off run of section 2.1
+simulates) gives 0.32 fF from in to out and 0.22 fF from in to vgf (0.54 fF
+against the budget of 1 fF), and 1.30 pF from out to vss for the feedback
+array's n-well of 10692 um2. Every channel bench simulates this extraction.
+The picture below is made by `tools/plot_layout.py`.
 
 ![csa layout](doc/csa_layout.png)
 
