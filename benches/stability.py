@@ -37,10 +37,12 @@ LOOPS = [
     Loop("pm_conveyor_deg", "shaper_conv", "xm1", 2, load_side=True, parent=("shaper", "xcv1")),
     Loop("pm_conveyor_deg", "shaper_conv", "xm1", 2, load_side=True, parent=("shaper", "xcv2")),
     Loop("pm_baseline_deg", "shaper", "xcv2", 4, load_side=True, sweep="dec 10 0.01 100k"),
+    Loop("pm_vgf_replica_deg", "bias", "xfol", 2, load_side=True,
+         settings=[(0, 0.1e-12), (0, 10e-12)], sweep="dec 10 0.01 10meg"),
 ]
 
 
-INSTANCE = {"csa": "xcsa", "gain": "xgain", "shaper": "xshaper", "pdh": "xpdh"}
+INSTANCE = {"bias": "xbias", "csa": "xcsa", "gain": "xgain", "shaper": "xshaper", "pdh": "xpdh"}
 
 
 def hierarchy(spec, tag):
