@@ -1420,3 +1420,106 @@ fifteenth of the limit.
      - -2.65
      - -0.98
      - -1.00
+
+41. vgf replica loop short of phase margin
+==========================================
+
+The replica loop that sets vgf had 33.2 degrees of phase margin at tt in
+the channel (stability on commit 93c6ad1, tt, extracted csa, loop broken at
+xfol's gate), against at least 45. No row measured it, because the
+stability bench broke only the loops of the signal path. The row
+pm_vgf_replica now breaks it at both leakage ends and every corner. On the
+bias block alone, with its four current outputs loaded by diodes and 22 pF
+on vgf, a 0.4 pA step into d made vgr overshoot its final change by 66% at
+tt, 46% at slow_cold and 23% at fast_hot, and ring for about 4 ms.
+
+The replica's three L 20 um devices in series carry 8 pA, so its
+transconductance is about 0.2 nS, and node d carried only the 5 um MIM xcd
+and the device parasitics, about 0.1 pF. The loop crossed over near 340 Hz.
+There the inner nodes r1 and r2 of the replica, which the same picoamperes
+recharge, still add phase. The replica's gm and the current into its inner
+nodes scale together, so only the capacitance at d against that at r1 and
+r2 sets the margin.
+
+xcd is now 12 by 12 um (0.3 pF), which puts the crossover near 100 Hz. Its
+size came from a sweep on the bias block alone, broken the same way, in a
+scratch copy of the stability bench's break that is not kept in the
+project. The sweep is given in the following table (phase margin in
+degrees, crossover in brackets).
+
+=============  ===========  ===========  ===========
+xcd            tt           slow_cold    fast_hot
+=============  ===========  ===========  ===========
+5 um, before   33.2 (342)   40.9 (285)   65.9 (237)
+8 um           54.6 (189)   61.5 (150)   78.6 (152)
+10 um          64.3 (133)   69.9 (104)   85.1 (115)
+12 um          70.9 (97)    75.4 (76)    90.1 (89)
+14 um          75.5 (74)    79.0 (57)    93.9 (70)
+20 um          82.8 (38)    84.6 (29)    100.8 (39)
+=============  ===========  ===========  ===========
+
+12 um is the smallest size swept that keeps 10 degrees over the plan's 60
+at tt. With it the 0.4 pA step overshoots by 0.7%, 0% and 0.04% and
+settles within 5% in 2.5, 3.9 and 2.0 ms (tt, slow_cold, fast_hot). From a dead supply vgf comes within 1 mV
+of its final value in 4.6, 9.6 and 5.6 ms, against 9.2, 6.2 and 2.5 ms
+before, and at tt d no longer overshoots to 1.04 V and falls back at 8 pA.
+These figures are from the same scratch runs of the bias block alone.
+
+At fast_hot the loop's DC gain is 3, against 113 at tt and 150 at
+slow_cold, because d sits only 33 mV below r2 there and xr3 leaves
+saturation. Its margin there is the largest of the three corners. This
+was not changed.
+
+In the channel the row gives 70.91, 75.32 and 90.14 degrees at tt,
+slow_cold and fast_hot, the same at 0.1 and 10 pA (sign-off run of commit
+8d0510a, extracted csa). Every other row holds at each corner where it
+held. The figures that the replica loop reaches are given in the following
+table, from the sign-off runs of commits e36e357 (before) and 8d0510a
+(after), extracted csa.
+
+==================================  ==================  ==================
+Figure                              Before              After
+==================================  ==================  ==================
+startup, slow_cold                  13.50 us            13.503 us
+pm_csa, lowest                      94.02 deg           94.02 deg
+pm_csa_drawn, lowest                89.43 deg           89.43 deg
+function_tt                         0.77766 V           0.77768 V
+enc_5us, enc_40us, fast_hot         176.22, 171.05 e    176.21, 171.04 e
+hold_error, worst                   0.5654              0.5668
+hold_error, least                   0.1672              0.2375
+hold_error_mismatch, worst          0.5086              0.5092
+baseline_recovery, worst            6.4697 mV           6.4586 mV
+==================================  ==================  ==================
+
+The least hold error is slow_cold at 40 us in both runs. Its move comes
+from the read model's sample window, which ends on a time point of the
+0.3 us step, and not from the circuit: at half the step the same case
+gives 0.2188 before and 0.2190 after (hold, slow_cold, pt_sel = 1,
+``--at tscale=0.5``, commits 0342c2b and 8d0510a). The worst
+baseline_recovery case, fast_hot at 5 us and 0.1 pA, gives 6.5799 mV at
+half the step, 0.12 mV from the sign-off figure, and the startup row
+13.609 us at slow_cold, 0.1 us from it.
+
+The ready times from a dead supply (make ready's power-up bench, 40 us,
+extracted csa) are given in the following table, before on commit 0342c2b
+and after on commit 8d0510a, as baseline wait and csa_out wait in ms.
+
+==========  =======  ==============  ==============
+Corner      Leakage  Before          After
+==========  =======  ==============  ==============
+tt          0.1 pA   336.69, 199.22  336.67, 200.51
+tt          10 pA    300.35, 9.46    300.36, 5.19
+slow_cold   0.1 pA   460.56, 210.22  460.56, 207.57
+slow_cold   10 pA    400.00, 6.49    399.99, 9.75
+fast_hot    0.1 pA   237.70, 304.05  237.68, 303.93
+fast_hot    10 pA    217.80, 4.54    217.80, 5.77
+==========  =======  ==============  ==============
+
+The charge amplifier's own settling at 10 pA follows vgf's, and the wait
+before a read is set by the baseline holder as before.
+
+The two loop runs that the row adds took 23 s of the stability bench's
+555 s at fast_hot in the sign-off run of commit 8d0510a, against 306 s in
+that of commit e36e357. One loop run of that bench (loop1 at tt, rerun
+alone from the sign-off run's folder) takes 9.4 s on this machine against
+about 5 s in design note 36, so most of the growth is the machine's.

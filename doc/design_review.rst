@@ -275,6 +275,11 @@ on a clean clone. Each case below was shown by that run.
      - The counter starts only on a rising edge of hold after arm (design
        note 37).
      - tests/cases/mcu_read.sp, run by the test suite at four step sizes
+   * - R29
+     - The vgf replica loop had 33 degrees of margin at tt; no row broke it.
+     - blocks
+     - 0.3 pF at d (design note 41).
+     - pm_vgf_replica, 70.9 degrees at its lowest
 
 5. Status at the last sign-off run
 ==================================
@@ -290,13 +295,13 @@ in every channel bench; the other blocks are schematics.
    * - ID
      - Status
    * - R1
-     - Passes: hold_error 0.17 to 0.59 at both settings and every corner,
+     - Passes: hold_error 0.24 to 0.57 at both settings and every corner,
        the 40 us runs at the minimum read timing with one hold an event.
    * - R2
      - Passes: chain at 0.1 pA at every corner, pm_baseline 89.6 degrees;
        the hold row passes at both settings and 10 pA.
    * - R3
-     - Passes: hold_error_mismatch 0.35 to 0.59 over the 8 samples, each
+     - Passes: hold_error_mismatch 0.33 to 0.51 over the 8 samples, each
        event held once; the noise bench prints the false-trigger rate.
    * - R4
      - Passes: droop at most 0.05 mV at 70 C at every corner.
@@ -308,8 +313,8 @@ in every channel bench; the other blocks are schematics.
      - Passes: tracking loop at least 62 degrees at rest, 0.4 uA and 3.2 uA
        (at rest only at 1.4 V), with the latches held in the tracking state.
    * - R8
-     - Passes: function 0.70 to 0.91 V over the corners, function_tt
-       0.795 V.
+     - Passes: function 0.70 to 0.87 V over the corners, function_tt
+       0.778 V.
    * - R9
      - Open: the datasheet is not written; the waits it needs are measured
        (README, ready times).
@@ -341,13 +346,13 @@ in every channel bench; the other blocks are schematics.
    * - R12
      - Taken: the extraction carries the n-well, 1.30 pF on out.
    * - R13
-     - Taken: ready times 0.25 to 0.48 s from a dead supply and 0.1 to
+     - Taken: ready times 0.22 to 0.46 s from a dead supply and 0.1 to
        0.2 s after a pt_sel change (make ready, runs named in the README).
    * - R14
      - Passes: pm_csa 94.0 to 97.0 degrees in the channel and pm_csa_drawn
        89.4 degrees at its lowest on the extraction alone.
    * - R15
-     - Passes: tpeak_ratio_mismatch 7.88 to 8.04 over the 8 samples.
+     - Passes: tpeak_ratio_mismatch 7.82 to 8.11 over the 8 samples.
    * - R16
      - The layout fault is caught by the csa's lvs; the model fault waits
        for the model.
@@ -356,17 +361,16 @@ in every channel bench; the other blocks are schematics.
    * - R19
      - Passes: 0.54 fF from in to out and vgf together in the extraction.
    * - R20
-     - Open: baseline_recovery is unmet, at most 6.6 mV (fast_hot, 5 us,
+     - Open: baseline_recovery is unmet, at most 6.5 mV (fast_hot, 5 us,
        0.1 pA) and 2.6 mV at 40 us against 1.5 mV. The pole-zero ratio no
        longer moves with the MIM corner (at fast_hot, 40 us and 10 pA the
        output stood 22.1 and 9.7 mV low at 5 and 7 peaking times before,
        1.8 mV high and 2.6 mV low after); the rest waits for a redrawn
        feedback array (design notes 39 and 40).
    * - R21
-     - Partly met: the whole of CI took 20 min 7 s on this machine (spec rows
-       1057 s, against 1958 s for commit bddeeb8 with another worker's
-       simulations sharing the cores), but
-       the stability bench took about 306 s at fast_hot (design note 36).
+     - Open: the whole of CI took 29 min 18 s (spec rows 1583 s), and the
+       stability bench took 359 to 555 s a corner and the noise bench 336 s
+       at fast_hot, over 5 minutes (design notes 36 and 41).
    * - R28
      - Passes: the read model's own deck stays idle without hold at steps of
        20 ns to 1 us and reads once per hold (design note 37).

@@ -37,18 +37,17 @@ connects them. The ports of the channel are given in the following table.
 ### 2.1 Sign-off
 
 The figures below come from `.ci/run` (that is, `make check`) on a clean
-clone of commit e36e357 with an empty HOME, on an 8-core machine. Since that
-commit the documents and `signoff/pending` changed, a comment in
-`python/icepeak/channel.py`, and the way `benches/recovery_post.py` looks
-up the setting's peaking time, which gives the same figures on that run's
-waveforms. The drawn charge
+clone of commit 8d0510a with an empty HOME, on an 8-core machine. Since that
+commit only the documents and `signoff/pending` changed. The drawn charge
 amplifier's own configuration ended SIGNOFF PASS, and the channel's ended
 SIGNOFF OPEN: everything that failed is on the pending list, which is the
 three rows of the Python model and baseline_recovery. The channel's spec
-rows took 1057 s, its planted fault 122 s, and the whole of CI 20 min 7 s.
-The longest single run was the stability bench at fast_hot, about 306 s
-by the times of its run folder, just over the 5 minutes a run may take
-(signoff/pending). Every other run took at most 265 s (noise at fast_hot). Each row is judged at tt (1.8 V,
+rows took 1583 s, its planted fault 142 s, and the whole of CI 29 min 18 s.
+The longest single run was the stability bench at fast_hot, 555 s by the
+times of its run folder. The stability bench at slow_cold (421 s) and tt
+(359 s) and the noise bench at fast_hot (336 s) also took over the 5
+minutes a run may take (signoff/pending). Every other run took at most
+263 s (hold at fast_hot, 40 us). Each row is judged at tt (1.8 V,
 27 C), slow_cold (ss, 1.71 V, 0 C, resistors and capacitors high) and
 fast_hot (ff, 1.89 V, 70 C, low), and with 8 fixed-seed mismatch samples at
 tt where the row asks for them. Every transient used Gear integration.
@@ -61,20 +60,20 @@ a bench is a schematic. The results are given in the following table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| held amplitude at the ADC for 30000 e, 5 us, typical | at least 0.76, at most 0.84 | 0.77766 | V | tt | 0.77766 | 0.77766 | met on the schematic |
-| held amplitude at the ADC for 30000 e, 5 us, every corner | at least 0.6, at most 1 | 0.70024 | V | slow_cold | 0.70024 | 0.86932 | met on the schematic |
-| equivalent noise charge, 5 us, 10 pA leakage | at most 200 | 176.22 | e rms | fast_hot | 136.08 | 176.22 | met on the schematic |
-| equivalent noise charge, 40 us, 10 pA leakage | at most 200 | 171.05 | e rms | fast_hot | 142.12 | 171.05 | met on the schematic |
-| equivalent noise charge, 40 us, 1 pA leakage | at most 100 | 156.55 | e rms | fast_hot | 124.04 | 156.55 | missed on the schematic (stretch) |
-| peaking time, 5 us setting | at least 4, at most 6 | 5.49 | us | slow_cold | 4.8561 | 5.49 | met on the schematic |
+| held amplitude at the ADC for 30000 e, 5 us, typical | at least 0.76, at most 0.84 | 0.77768 | V | tt | 0.77768 | 0.77768 | met on the schematic |
+| held amplitude at the ADC for 30000 e, 5 us, every corner | at least 0.6, at most 1 | 0.70025 | V | slow_cold | 0.70025 | 0.86938 | met on the schematic |
+| equivalent noise charge, 5 us, 10 pA leakage | at most 200 | 176.21 | e rms | fast_hot | 136.08 | 176.21 | met on the schematic |
+| equivalent noise charge, 40 us, 10 pA leakage | at most 200 | 171.04 | e rms | fast_hot | 142.11 | 171.04 | met on the schematic |
+| equivalent noise charge, 40 us, 1 pA leakage | at most 100 | 156.54 | e rms | fast_hot | 124.02 | 156.54 | missed on the schematic (stretch) |
+| peaking time, 5 us setting | at least 4, at most 6 | 5.4901 | us | slow_cold | 4.8562 | 5.4901 | met on the schematic |
 | peaking time, 40 us setting | at least 32, at most 48 | 43.581 | us | slow_cold | 38.725 | 43.581 | met on the schematic |
-| ratio of the two peaking times | at least 7.6, at most 8.4 | 8.099 |  | fast_hot | 7.9382 | 8.099 | met on the schematic |
-| ratio of the two peaking times, mismatch samples | at least 7.6, at most 8.4 | 7.8239 |  | tt sample 4 | 7.8239 | 8.1125 | met on the schematic |
+| ratio of the two peaking times | at least 7.6, at most 8.4 | 8.0985 |  | fast_hot | 7.938 | 8.0985 | met on the schematic |
+| ratio of the two peaking times, mismatch samples | at least 7.6, at most 8.4 | 7.8238 |  | tt sample 4 | 7.8238 | 8.1122 | met on the schematic |
 | integral nonlinearity, 1000 to 30000 e | at most 0.5 |  | %FS |  |  |  | not measured |
 | integral nonlinearity, 1000 to 30000 e, mismatch samples | at most 0.5 |  | %FS |  |  |  | not measured |
-| held peak error over max(1%, 1.5 mV), 1000 to 30000 e | at most 1 | 0.5654 |  | fast_hot pt_sel=1 | 0.1672 | 0.5654 | met on the schematic |
-| held peak error over max(1%, 1.5 mV), 5 us, mismatch samples | at most 1 | 0.5086 |  | tt pt_sel=0 sample 4 | 0.3269 | 0.5086 | met on the schematic |
-| held peak droop over 1 ms under the ADC load, 70 C | at most 8 | 0.0169 | mV | fast_hot temp=70 | 0.0044 | 0.0169 | met on the schematic |
+| held peak error over max(1%, 1.5 mV), 1000 to 30000 e | at most 1 | 0.5668 |  | fast_hot pt_sel=1 | 0.2375 | 0.5668 | met on the schematic |
+| held peak error over max(1%, 1.5 mV), 5 us, mismatch samples | at most 1 | 0.5092 |  | tt pt_sel=0 sample 4 | 0.3269 | 0.5092 | met on the schematic |
+| held peak droop over 1 ms under the ADC load, 70 C | at most 8 | 0.0175 | mV | fast_hot temp=70 | 0.0046 | 0.0175 | met on the schematic |
 | phase margin, charge amplifier | at least 45 | 94.02 | deg | slow_cold | 94.02 | 97.04 | met on the schematic |
 | phase margin, second gain stage | at least 45 | 66.05 | deg | slow_cold | 66.05 | 69.12 | met on the schematic |
 | phase margin, first shaper integrator | at least 45 | 83.87 | deg | fast_hot | 83.87 | 84.04 | met on the schematic |
@@ -83,15 +82,16 @@ a bench is a schematic. The results are given in the following table.
 | phase margin, baseline holder loop | at least 45 | 89.57 | deg | fast_hot | 89.57 | 89.66 | met on the schematic |
 | phase margin, tracking loop at rest and while charging | at least 45 | 62.04 | deg | fast_hot | 62.04 | 63.21 | met on the schematic |
 | phase margin, output buffer with the ADC load | at least 45 | 66.32 | deg | fast_hot | 66.32 | 71.95 | met on the schematic |
-| bias settles within 5% after the supply ramp | at most 100 | 13.5 | us | slow_cold | 11.986 | 13.5 | met on the schematic |
+| bias settles within 5% after the supply ramp | at most 100 | 13.503 | us | slow_cold | 11.986 | 13.503 | met on the schematic |
 | supply power while armed, typical | at most 250 | 162.67 | uW | tt | 162.67 | 162.67 | met on the schematic |
 | model noise against the transistors, worst setting | at most 15 |  | % |  |  |  | not measured |
-| ratio of the two peaking times at ff, 1.71 V, 70 C, typical passives | at least 7.6, at most 8.4 | 7.9891 |  | fast_hot | 7.9891 | 7.9891 | met on the schematic |
-| held amplitude for 30000 e, 5 us, at ss, 1.8 V, 27 C, low passives | at least 0.6, at most 1 | 0.87758 | V | slow_cold | 0.87758 | 0.87758 | met on the schematic |
+| ratio of the two peaking times at ff, 1.71 V, 70 C, typical passives | at least 7.6, at most 8.4 | 7.9887 |  | fast_hot | 7.9887 | 7.9887 | met on the schematic |
+| held amplitude for 30000 e, 5 us, at ss, 1.8 V, 27 C, low passives | at least 0.6, at most 1 | 0.87762 | V | slow_cold | 0.87762 | 0.87762 | met on the schematic |
 | holds caused by lockout falling on the tail of a pulse | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| baseline holder slew after a live pt_sel change, 10 pA | at most 8 | 5.2711 | mV/ms | fast_hot | 2.3713 | 5.2711 | met on the schematic |
+| phase margin, vgf replica loop of the bias block, 0.1 pA and 10 pA | at least 45 | 70.91 | deg | tt | 70.91 | 90.14 | met on the schematic |
+| baseline holder slew after a live pt_sel change, 10 pA | at most 8 | 5.2708 | mV/ms | fast_hot | 2.3712 | 5.2708 | met on the schematic |
 | shaper baseline from vref_s at rest, 0.1 pA and 10 pA | at most 1 | 0.019514 | mV | fast_hot pt_sel=1 | 0.0064548 | 0.019514 | met on the schematic |
-| shaper baseline from 7 to 25 peaking times after 30000 e, 0.1 pA and 10 pA | at most 1.5 | 6.4697 | mV | fast_hot il=0.1p pt_sel=0 | 0.847 | 6.4697 | missed on the schematic |
+| shaper baseline from 7 to 25 peaking times after 30000 e, 0.1 pA and 10 pA | at most 1.5 | 6.4586 | mV | fast_hot il=0.1p pt_sel=0 | 0.8469 | 6.4586 | missed on the schematic |
 | trigger level above vref, 570 e with 60 e of offset either way | at least 13.6, at most 16.8 | 14.433 | mV | slow_cold | 14.433 | 15.792 | met on the schematic |
 | re-arm level above vref, below the trigger and above the noise | at least 3, at most 10 | 6.1149 | mV | slow_cold | 6.1149 | 6.8687 | met on the schematic |
 | trigger level above vref, mismatch samples | at least 13.6, at most 16.8 | 14.67 | mV | tt sample 2 | 14.67 | 15.358 | met on the schematic |
@@ -133,12 +133,12 @@ following table gives them at 40 us and 1 pA from the sign-off run above
 | Mf and the leakage shot noise | 17.6 (1.9 %) | 18.7 (2.3 %) | 18.1 (1.3 %) |
 | rest of the charge amplifier, Mpz included | 33.7 (6.8 %) | 31.9 (6.6 %) | 46.2 (8.7 %) |
 | gain stage | 4.5 (0.1 %) | 5.0 (0.2 %) | 3.8 (0.1 %) |
-| conveyors, divider banks and segment strings | 111.9 (75.0 %) | 105.2 (71.9 %) | 139.7 (79.6 %) |
+| conveyors, divider banks and segment strings | 111.9 (75.0 %) | 105.2 (71.9 %) | 139.6 (79.6 %) |
 | integrator amplifiers | 9.1 (0.5 %) | 9.1 (0.5 %) | 9.3 (0.4 %) |
 | baseline holder | 0.8 (0.0 %) | 0.8 (0.0 %) | 0.8 (0.0 %) |
-| bias block | 40.5 (9.8 %) | 43.9 (12.5 %) | 37.6 (5.8 %) |
-| x buffer, shaper bias and decode, pdh, pin resistors | 6.6 (0.3 %) | 6.9 (0.3 %) | 6.3 (0.2 %) |
-| channel (enc_40us_1pa_e) | 129.20 | 124.04 | 156.55 |
+| bias block | 40.5 (9.8 %) | 43.8 (12.5 %) | 37.6 (5.8 %) |
+| x buffer, shaper bias and decode, pdh, pin resistors | 6.6 (0.3 %) | 6.9 (0.3 %) | 6.2 (0.2 %) |
+| channel (enc_40us_1pa_e) | 129.19 | 124.02 | 156.54 |
 
 The divided resistors' conveyors, banks and outputs carry 72 to 80% of the
 output noise power at 40 us and 1 pA. Their bank and output units run at
@@ -155,16 +155,17 @@ The channel is ready when the shaper baseline lies within 1 mV of its final
 value and a clear arms it. `make ready` measures this outside CI from a
 dead supply (vdd from 0 in 10 us, reset until 50 us) at 0.1 pA and 10 pA,
 and after a live pt_sel change either way at 10 pA, at 40 us and with the
-extracted csa. The power-up figures come from runs of commit 8b7f61d (the
-csa's reset switches, design note 34) and the pt_sel figures from commit
-e7dac77; the shaper changes made after them (design notes 30, 31, 35 and
-39) were not rerun with these benches. The channel armed within 0.05 us of a
-clear in every case. The times are given in the following table.
+extracted csa. The power-up figures come from runs of commit 8d0510a and
+the pt_sel figures from runs of commit e7dac77, which the shaper changes of
+design notes 30, 31, 35 and 39 and the bias change of design note 41
+followed. The pt_sel runs were not repeated after them. The channel armed
+within 0.05 us of a clear in every case. The times are given in the
+following table.
 
 | Case | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| power-up, 0.1 pA | 349 ms | 477 ms | 245 ms |
-| power-up, 10 pA | 313 ms | 418 ms | 225 ms |
+| power-up, 0.1 pA | 337 ms | 461 ms | 238 ms |
+| power-up, 10 pA | 300 ms | 400 ms | 218 ms |
 | pt_sel 0 to 1, 10 pA | 143 ms | 194 ms | 99 ms |
 | pt_sel 1 to 0, 10 pA | 138 ms | 189 ms | 96 ms |
 
@@ -216,8 +217,8 @@ table gives the largest distance in mV from the sign-off run of section 2.1 (ext
 | Corner | 5 us, 10 pA | 5 us, 0.1 pA | 40 us, 10 pA | 40 us, 0.1 pA |
 |---|---|---|---|---|
 | tt | 3.62 | 4.15 | 1.87 | 0.85 |
-| slow_cold | 2.36 | 2.70 | 0.93 | 1.05 |
-| fast_hot | 5.36 | 6.47 | 2.64 | 0.98 |
+| slow_cold | 2.36 | 2.68 | 0.93 | 1.05 |
+| fast_hot | 5.35 | 6.46 | 2.64 | 0.98 |
 
 The causes were found by taking each suspect away in turn (design note 39).
 The pole-zero ratio 3 Cd / Cf moved with the MIM corner, because a large
