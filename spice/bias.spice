@@ -130,8 +130,8 @@ xr1      r1       vgr      vref_g   vref_g sky130_fd_pr__pfet_01v8  w=2    l=20 
 xr2      r2       vgr      r1       vref_g sky130_fd_pr__pfet_01v8  w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  m=8
 xr3      d        vgr      r2       vref_g sky130_fd_pr__pfet_01v8  w=2    l=20  ad=0.58  as=0.58  pd=4.58  ps=4.58  m=8
 * xcd is the loop's dominant pole. The replica's picoampere gm must cross
-* over well below its inner nodes r1 and r2, which the same 8 pA charge:
-* 0.3 pF puts it near 100 Hz with 71 deg at tt, where 5 um gave 33 deg.
+* over well below its inner nodes r1 and r2, which the same 8 pA charge,
+* so 0.3 pF puts the crossover near 100 Hz.
 xcd      d        vss      sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 xfol     vdd      d        vgr      vss sky130_fd_pr__nfet_01v8_lvt w=1    l=1   ad=0.29  as=0.29  pd=2.58  ps=2.58 
 xfb      vgr      vbn      vss      vss sky130_fd_pr__nfet_01v8     w=4    l=2   ad=1.16  as=1.16  pd=8.58  ps=8.58 
