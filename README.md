@@ -24,9 +24,9 @@ connects them. The ports of the channel are given in the following table.
 |---|---|---|
 | vdd, vss | supply | 1.71 to 1.89 V |
 | in | analog in | detector anode, 200 fF, 0.1 to 10 pA drawn out of the node |
-| out | analog out | held peak, into 10 pF behind 1 kOhm |
+| out | analog out | held peak, into 10 pF behind 1 kOhm, sampled for at least 2 us starting at least 1 us after hold rises; a shorter acquisition from a discharged sampling capacitor reads low |
 | pt_sel | digital in | 0 selects 5 us, 1 selects 40 us |
-| trim0, trim1, trim2 | digital in | peaking-time trim, code 3 nominal |
+| trim0, trim1, trim2 | digital in | peaking-time trim, set once per die to the code whose 5 us peaking time at 27 C and 1.8 V lies nearest 5 us; left at code 3, the mid-range code, the peaking times miss their limits at slow_cold |
 | hold | digital out | high while a peak is held |
 | clear | digital in | high clears the latches; the hold node follows the input until re-arm |
 | lockout | digital in | high freezes the hold node; wins over clear |
@@ -56,7 +56,9 @@ Every channel figure comes from the charge amplifier's extraction (its
 drawn layout, with the wiring capacitance and the n-well) together with
 the schematic netlists of the other blocks and estimated top-level wire
 loads. signoff's status column says "on the schematic" while any block of
-a bench is a schematic. The results are given in the following table.
+a bench is a schematic. The peaking-time and noise rows use the code that
+the trim search finds at each corner. The results are given in the
+following table.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
@@ -211,8 +213,10 @@ Every event must read the same whatever came before it. The row
 baseline_recovery holds the shaper output within 1.5 mV of its level before
 a 30000 e event, read at minimum timing, from 7 to 25 of the event's own
 peaking times after it, at both settings, 0.1 pA and 10 pA and every corner
-(`benches/recovery.sp`, one event a run). It is not met. The following
-table gives the largest distance in mV from the sign-off run of section 2.1 (extracted csa).
+(`benches/recovery.sp`, one event a run). It is not met. While the shaper
+output stands above its level by more than the re-arm level, the channel
+does not re-arm after a clear, and an event arriving then is lost. The
+following table gives the largest distance in mV from the sign-off run of section 2.1 (extracted csa).
 
 | Corner | 5 us, 10 pA | 5 us, 0.1 pA | 40 us, 10 pA | 40 us, 0.1 pA |
 |---|---|---|---|---|
