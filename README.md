@@ -38,7 +38,8 @@ connects them. The ports of the channel are given in the following table.
 
 The figures below come from `.ci/run` (that is, `make check`) on a clean
 clone of commit 8d0510a with an empty HOME, on an 8-core machine. Since that
-commit only the documents and `signoff/pending` changed. The drawn charge
+commit only the documents, `signoff/pending` and a comment in
+`spice/bias.spice` changed. The drawn charge
 amplifier's own configuration ended SIGNOFF PASS, and the channel's ended
 SIGNOFF OPEN: everything that failed is on the pending list, which is the
 three rows of the Python model and baseline_recovery. The channel's spec
